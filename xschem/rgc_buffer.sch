@@ -9,7 +9,7 @@ C {devices/opin.sym} -200 80 0 0 {name=p1 lab=OUT}
 C {devices/ipin.sym} -200 120 0 0 {name=p2 lab=VBN}
 C {devices/iopin.sym} -200 160 0 0 {name=p3 lab=VDD}
 C {devices/iopin.sym} -200 200 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=Mamp L=0.7 W=11 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=Mamp L=0.7 W=22 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l2 sig_type=std_logic lab=IIN}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l3 sig_type=std_logic lab=CASCODE_GATE}
