@@ -113,18 +113,18 @@ C {devices/lab_pin.sym} 2120 600 0 1 {name=l66 sig_type=std_logic lab=VSS}
 T {the shift current adds to the copy in the pmos diode, so an error
 here moves every leg. it is sized with the transfer.} 1740 300 0 0 0.2 0.2 {}
 T {pmos diode} 2640 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=MPD1 L=16 W=245 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=MPD1 L=20 W=306 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 -30 0 1 {name=l67 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l68 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 2720 30 0 1 {name=l69 sig_type=std_logic lab=pm}
 C {devices/lab_pin.sym} 2720 0 0 1 {name=l70 sig_type=std_logic lab=VDD}
 T {5/4 of a leg, 12.5 uA} 2640 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 200 0 0 {name=MPD2 L=16 W=245 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 200 0 0 {name=MPD2 L=20 W=306 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 170 0 1 {name=l71 sig_type=std_logic lab=pm}
 C {devices/lab_pin.sym} 2680 200 0 0 {name=l72 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 2720 230 0 1 {name=l73 sig_type=std_logic lab=pdx}
 C {devices/lab_pin.sym} 2720 200 0 1 {name=l74 sig_type=std_logic lab=VDD}
-T {two in series, 7,840 um2} 2640 245 0 0 0.2 0.2 {}
+T {two in series, 12,240 um2} 2640 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 0 0 0 {name=MPDC L=0.5 W=10 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -30 0 1 {name=l75 sig_type=std_logic lab=pdx}
 C {devices/lab_pin.sym} 2980 0 0 0 {name=l76 sig_type=std_logic lab=VBPC}

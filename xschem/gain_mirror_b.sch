@@ -18,18 +18,18 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l2 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l3 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {W/L of four cell units} -60 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M1T L=7 W=70 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M1T L=10 W=100 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 370 0 1 {name=l5 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l6 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 320 430 0 1 {name=l7 sig_type=std_logic lab=S1}
 C {devices/lab_pin.sym} 320 400 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {W/L 5, a quarter of grade a} 240 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M1B L=7 W=70 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W/L 5, half the area of grade a} 240 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M1B L=10 W=100 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 570 0 1 {name=l9 sig_type=std_logic lab=S1}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l10 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 320 630 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 600 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {two in series, 980 um2} 240 645 0 0 0.2 0.2 {}
+T {two in series, 2,000 um2} 240 645 0 0 0.2 0.2 {}
 T {output, two input areas} 740 280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MC2 L=1 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 370 0 1 {name=l13 sig_type=std_logic lab=OUT}
@@ -37,13 +37,13 @@ C {devices/lab_pin.sym} 780 400 0 0 {name=l14 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 820 430 0 1 {name=l15 sig_type=std_logic lab=N2}
 C {devices/lab_pin.sym} 820 400 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {holds N2 at the level of N1} 740 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 400 0 0 {name=M2T L=7 W=70 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 400 0 0 {name=M2T L=10 W=100 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 370 0 1 {name=l17 sig_type=std_logic lab=N2}
 C {devices/lab_pin.sym} 1080 400 0 0 {name=l18 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1120 430 0 1 {name=l19 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} 1120 400 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {same as the input stack} 1040 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 600 0 0 {name=M2B L=7 W=70 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 600 0 0 {name=M2B L=10 W=100 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 570 0 1 {name=l21 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} 1080 600 0 0 {name=l22 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1120 630 0 1 {name=l23 sig_type=std_logic lab=VSS}
@@ -53,12 +53,12 @@ C {devices/lab_pin.sym} 1420 370 0 1 {name=l25 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1380 400 0 0 {name=l26 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 1420 430 0 1 {name=l27 sig_type=std_logic lab=N2}
 C {devices/lab_pin.sym} 1420 400 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 400 0 0 {name=M3T L=7 W=70 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 400 0 0 {name=M3T L=10 W=100 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 370 0 1 {name=l29 sig_type=std_logic lab=N2}
 C {devices/lab_pin.sym} 1680 400 0 0 {name=l30 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1720 430 0 1 {name=l31 sig_type=std_logic lab=S3}
 C {devices/lab_pin.sym} 1720 400 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 600 0 0 {name=M3B L=7 W=70 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 600 0 0 {name=M3B L=10 W=100 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 570 0 1 {name=l33 sig_type=std_logic lab=S3}
 C {devices/lab_pin.sym} 1680 600 0 0 {name=l34 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1720 630 0 1 {name=l35 sig_type=std_logic lab=VSS}
