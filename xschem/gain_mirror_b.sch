@@ -6,11 +6,12 @@ S {}
 E {}
 C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=IN}
 C {devices/iopin.sym} -300 -260 0 0 {name=p2 lab=OUT}
-C {devices/ipin.sym} -300 -220 0 0 {name=p3 lab=VBNC}
-C {devices/ipin.sym} -300 -180 0 0 {name=p4 lab=VBP}
-C {devices/ipin.sym} -300 -140 0 0 {name=p5 lab=VBPC}
-C {devices/iopin.sym} -300 -100 0 0 {name=p6 lab=VDD}
-C {devices/iopin.sym} -300 -60 0 0 {name=p7 lab=VSS}
+C {devices/opin.sym} -300 -220 0 0 {name=p3 lab=IB}
+C {devices/ipin.sym} -300 -180 0 0 {name=p4 lab=VBNC}
+C {devices/ipin.sym} -300 -140 0 0 {name=p5 lab=VBP}
+C {devices/ipin.sym} -300 -100 0 0 {name=p6 lab=VBPC}
+C {devices/iopin.sym} -300 -60 0 0 {name=p7 lab=VDD}
+C {devices/iopin.sym} -300 -20 0 0 {name=p8 lab=VSS}
 T {input} -60 280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MC1 L=1 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l1 sig_type=std_logic lab=IN}
@@ -64,37 +65,52 @@ C {devices/lab_pin.sym} 1680 600 0 0 {name=l34 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1720 630 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 600 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {standing current, Ib in and 2 Ib out} -60 880 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MB1 L=20 W=11.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MB1T L=20 W=24 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 970 0 1 {name=l37 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l38 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 20 1030 0 1 {name=l39 sig_type=std_logic lab=X1}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=l39 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l40 sig_type=std_logic lab=VDD}
-T {VBP density, 1 uA} -60 1045 0 0 0.2 0.2 {}
+T {VBP density, 1 uA a stack} -60 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MB1B L=20 W=24 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l41 sig_type=std_logic lab=B1}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l42 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l43 sig_type=std_logic lab=X1}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l44 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1000 0 0 {name=MBC1 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 970 0 1 {name=l41 sig_type=std_logic lab=X1}
-C {devices/lab_pin.sym} 280 1000 0 0 {name=l42 sig_type=std_logic lab=VBPC}
-C {devices/lab_pin.sym} 320 1030 0 1 {name=l43 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 320 1000 0 1 {name=l44 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 970 0 1 {name=l45 sig_type=std_logic lab=X1}
+C {devices/lab_pin.sym} 280 1000 0 0 {name=l46 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 320 1030 0 1 {name=l47 sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} 320 1000 0 1 {name=l48 sig_type=std_logic lab=VDD}
 T {leg cascode finger} 240 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MB2 L=20 W=11.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 970 0 1 {name=l45 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 580 1000 0 0 {name=l46 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 620 1030 0 1 {name=l47 sig_type=std_logic lab=X2}
-C {devices/lab_pin.sym} 620 1000 0 1 {name=l48 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MB2T L=20 W=24 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 970 0 1 {name=l49 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l50 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 620 1030 0 1 {name=l51 sig_type=std_logic lab=B2}
+C {devices/lab_pin.sym} 620 1000 0 1 {name=l52 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MB2B L=20 W=24 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1170 0 1 {name=l53 sig_type=std_logic lab=B2}
+C {devices/lab_pin.sym} 580 1200 0 0 {name=l54 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 620 1230 0 1 {name=l55 sig_type=std_logic lab=X2}
+C {devices/lab_pin.sym} 620 1200 0 1 {name=l56 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1000 0 0 {name=MBC2 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 920 970 0 1 {name=l49 sig_type=std_logic lab=X2}
-C {devices/lab_pin.sym} 880 1000 0 0 {name=l50 sig_type=std_logic lab=VBPC}
-C {devices/lab_pin.sym} 920 1030 0 1 {name=l51 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 920 1000 0 1 {name=l52 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=MB3 L=20 W=11.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 970 0 1 {name=l53 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1180 1000 0 0 {name=l54 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 1220 1030 0 1 {name=l55 sig_type=std_logic lab=X3}
-C {devices/lab_pin.sym} 1220 1000 0 1 {name=l56 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 970 0 1 {name=l57 sig_type=std_logic lab=X2}
+C {devices/lab_pin.sym} 880 1000 0 0 {name=l58 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 920 1030 0 1 {name=l59 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 920 1000 0 1 {name=l60 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=MB3T L=20 W=24 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 970 0 1 {name=l61 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=l62 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1220 1030 0 1 {name=l63 sig_type=std_logic lab=B3}
+C {devices/lab_pin.sym} 1220 1000 0 1 {name=l64 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MB3B L=20 W=24 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1170 0 1 {name=l65 sig_type=std_logic lab=B3}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l66 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1220 1230 0 1 {name=l67 sig_type=std_logic lab=X3}
+C {devices/lab_pin.sym} 1220 1200 0 1 {name=l68 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1000 0 0 {name=MBC3 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1520 970 0 1 {name=l57 sig_type=std_logic lab=X3}
-C {devices/lab_pin.sym} 1480 1000 0 0 {name=l58 sig_type=std_logic lab=VBPC}
-C {devices/lab_pin.sym} 1520 1030 0 1 {name=l59 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1520 1000 0 1 {name=l60 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1520 970 0 1 {name=l69 sig_type=std_logic lab=X3}
+C {devices/lab_pin.sym} 1480 1000 0 0 {name=l70 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 1520 1030 0 1 {name=l71 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1520 1000 0 1 {name=l72 sig_type=std_logic lab=VDD}
 T {cell 3 carries the same standing current as cells 1 and 2 to settle
 towards 39 nA within the step budget.} -60 1320 0 0 0.2 0.2 {}
