@@ -45,7 +45,7 @@ C {sky130_fd_pr/res_generic_m1.sym} 600 0 0 0 {name=R1 W=1 L=1 model=res_generic
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l21 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l22 sig_type=std_logic lab=VBR}
 T {metal strap, pin to gate line} 540 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MNSU L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MNSU L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 270 0 1 {name=l23 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l24 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 620 330 0 1 {name=l25 sig_type=std_logic lab=VBNC}
@@ -110,189 +110,198 @@ C {devices/lab_pin.sym} 2120 570 0 1 {name=l63 sig_type=std_logic lab=s3}
 C {devices/lab_pin.sym} 2080 600 0 0 {name=l64 sig_type=std_logic lab=VBR}
 C {devices/lab_pin.sym} 2120 630 0 1 {name=l65 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 600 0 1 {name=l66 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MNSP L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -30 0 1 {name=l67 sig_type=std_logic lab=pdy}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l68 sig_type=std_logic lab=VBR}
+C {devices/lab_pin.sym} 2420 30 0 1 {name=l69 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 2420 0 0 1 {name=l70 sig_type=std_logic lab=VSS}
+T {start-up pull on VBP} 2340 45 0 0 0.2 0.2 {}
+T {MNSP lets the copy pull VBP down while pdy sits below it. once the diode
+conducts it is nearly off, and any current left only shares the path from pdy
+to VBP with MPLS, so the diode current does not change.} 2340 400 0 0 0.2 0.2 {}
 T {the shift current adds to the copy in the pmos diode, so an error
-here moves every leg. it is sized with the transfer.} 1740 300 0 0 0.2 0.2 {}
+here moves every leg. it is sized with the transfer.} 1740 -90 0 0 0.2 0.2 {}
 T {pmos diode} 2640 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=MPD1 L=20 W=306 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 -30 0 1 {name=l67 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2680 0 0 0 {name=l68 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 2720 30 0 1 {name=l69 sig_type=std_logic lab=pm}
-C {devices/lab_pin.sym} 2720 0 0 1 {name=l70 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2720 -30 0 1 {name=l71 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2680 0 0 0 {name=l72 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 2720 30 0 1 {name=l73 sig_type=std_logic lab=pm}
+C {devices/lab_pin.sym} 2720 0 0 1 {name=l74 sig_type=std_logic lab=VDD}
 T {5/4 of a leg, 12.5 uA} 2640 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 200 0 0 {name=MPD2 L=20 W=306 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 170 0 1 {name=l71 sig_type=std_logic lab=pm}
-C {devices/lab_pin.sym} 2680 200 0 0 {name=l72 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 2720 230 0 1 {name=l73 sig_type=std_logic lab=pdx}
-C {devices/lab_pin.sym} 2720 200 0 1 {name=l74 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2720 170 0 1 {name=l75 sig_type=std_logic lab=pm}
+C {devices/lab_pin.sym} 2680 200 0 0 {name=l76 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 2720 230 0 1 {name=l77 sig_type=std_logic lab=pdx}
+C {devices/lab_pin.sym} 2720 200 0 1 {name=l78 sig_type=std_logic lab=VDD}
 T {two in series, 12,240 um2} 2640 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 0 0 0 {name=MPDC L=0.5 W=10 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3020 -30 0 1 {name=l75 sig_type=std_logic lab=pdx}
-C {devices/lab_pin.sym} 2980 0 0 0 {name=l76 sig_type=std_logic lab=VBPC}
-C {devices/lab_pin.sym} 3020 30 0 1 {name=l77 sig_type=std_logic lab=pdy}
-C {devices/lab_pin.sym} 3020 0 0 1 {name=l78 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3020 -30 0 1 {name=l79 sig_type=std_logic lab=pdx}
+C {devices/lab_pin.sym} 2980 0 0 0 {name=l80 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 3020 30 0 1 {name=l81 sig_type=std_logic lab=pdy}
+C {devices/lab_pin.sym} 3020 0 0 1 {name=l82 sig_type=std_logic lab=VDD}
 T {ref_leg cascode at 5/4 size} 2940 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 200 0 0 {name=MPLS L=0.5 W=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3020 170 0 1 {name=l79 sig_type=std_logic lab=pdy}
-C {devices/lab_pin.sym} 2980 200 0 0 {name=l80 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 3020 230 0 1 {name=l81 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 3020 200 0 1 {name=l82 sig_type=std_logic lab=pdy}
+C {devices/lab_pin.sym} 3020 170 0 1 {name=l83 sig_type=std_logic lab=pdy}
+C {devices/lab_pin.sym} 2980 200 0 0 {name=l84 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 3020 230 0 1 {name=l85 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 3020 200 0 1 {name=l86 sig_type=std_logic lab=pdy}
 T {level shift, own well, no body effect} 2940 245 0 0 0.2 0.2 {}
 T {the copy sinks at pdy, a low-Vt drop above VBP, so its cascode stays
 saturated where VBP falls to 0.26 V (ss, 1.62 V, -40 C). MS1 and MS2 carry the
 shift current, which the diode area includes, so the legs still see 10 uA.} 2940 300 0 0 0.2 0.2 {}
 T {VBPC generator} -60 680 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MPCT L=3.5 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 770 0 1 {name=l83 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l84 sig_type=std_logic lab=VBPC}
-C {devices/lab_pin.sym} 20 830 0 1 {name=l85 sig_type=std_logic lab=pcs}
-C {devices/lab_pin.sym} 20 800 0 1 {name=l86 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l87 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l88 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l89 sig_type=std_logic lab=pcs}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l90 sig_type=std_logic lab=VDD}
 T {triode, sets the leg Vsd} -60 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MPCB L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 970 0 1 {name=l87 sig_type=std_logic lab=pcs}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=l88 sig_type=std_logic lab=VBPC}
-C {devices/lab_pin.sym} 20 1030 0 1 {name=l89 sig_type=std_logic lab=VBPC}
-C {devices/lab_pin.sym} 20 1000 0 1 {name=l90 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l91 sig_type=std_logic lab=pcs}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l92 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=l93 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=l94 sig_type=std_logic lab=VDD}
 T {one finger of the leg cascode} -60 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MNCS L=16 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l91 sig_type=std_logic lab=VBPC}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l92 sig_type=std_logic lab=VBR}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l93 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l94 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l95 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l96 sig_type=std_logic lab=VBR}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l97 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l98 sig_type=std_logic lab=VSS}
 T {2.5 uA from VBR} -60 1245 0 0 0.2 0.2 {}
 T {low Vt throughout lifts VBPC by about 0.45 V, to keep MNCS saturated at ss_cold.} -60 1300 0 0 0.2 0.2 {}
 T {VBN generator} 540 680 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=MPB L=4 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 770 0 1 {name=l95 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 580 800 0 0 {name=l96 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 620 830 0 1 {name=l97 sig_type=std_logic lab=pbx}
-C {devices/lab_pin.sym} 620 800 0 1 {name=l98 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 770 0 1 {name=l99 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 580 800 0 0 {name=l100 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 620 830 0 1 {name=l101 sig_type=std_logic lab=pbx}
+C {devices/lab_pin.sym} 620 800 0 1 {name=l102 sig_type=std_logic lab=VDD}
 T {VBP unit, 2.5 uA} 540 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1000 0 0 {name=MPBC L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 970 0 1 {name=l99 sig_type=std_logic lab=pbx}
-C {devices/lab_pin.sym} 580 1000 0 0 {name=l100 sig_type=std_logic lab=VBPC}
-C {devices/lab_pin.sym} 620 1030 0 1 {name=l101 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 620 1000 0 1 {name=l102 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 970 0 1 {name=l103 sig_type=std_logic lab=pbx}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l104 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 620 1030 0 1 {name=l105 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 620 1000 0 1 {name=l106 sig_type=std_logic lab=VDD}
 T {one finger of the leg cascode} 540 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=MNVC L=1 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 770 0 1 {name=l103 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 880 800 0 0 {name=l104 sig_type=std_logic lab=VBNC}
-C {devices/lab_pin.sym} 920 830 0 1 {name=l105 sig_type=std_logic lab=nv}
-C {devices/lab_pin.sym} 920 800 0 1 {name=l106 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 770 0 1 {name=l107 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 880 800 0 0 {name=l108 sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} 920 830 0 1 {name=l109 sig_type=std_logic lab=nv}
+C {devices/lab_pin.sym} 920 800 0 1 {name=l110 sig_type=std_logic lab=VSS}
 T {cascode unit of the cells} 840 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=MNV L=4 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 970 0 1 {name=l107 sig_type=std_logic lab=nv}
-C {devices/lab_pin.sym} 880 1000 0 0 {name=l108 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 920 1030 0 1 {name=l109 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 1000 0 1 {name=l110 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 970 0 1 {name=l111 sig_type=std_logic lab=nv}
+C {devices/lab_pin.sym} 880 1000 0 0 {name=l112 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 920 1030 0 1 {name=l113 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 1000 0 1 {name=l114 sig_type=std_logic lab=VSS}
 T {VBN unit, 2.5 uA} 840 1045 0 0 0.2 0.2 {}
 T {VBNC generator} 1140 680 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=MPN L=4 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 770 0 1 {name=l111 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1180 800 0 0 {name=l112 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 1220 830 0 1 {name=l113 sig_type=std_logic lab=pnx}
-C {devices/lab_pin.sym} 1220 800 0 1 {name=l114 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 770 0 1 {name=l115 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l116 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1220 830 0 1 {name=l117 sig_type=std_logic lab=pnx}
+C {devices/lab_pin.sym} 1220 800 0 1 {name=l118 sig_type=std_logic lab=VDD}
 T {VBP unit, 2.5 uA} 1140 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1000 0 0 {name=MPNC L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 970 0 1 {name=l115 sig_type=std_logic lab=pnx}
-C {devices/lab_pin.sym} 1180 1000 0 0 {name=l116 sig_type=std_logic lab=VBPC}
-C {devices/lab_pin.sym} 1220 1030 0 1 {name=l117 sig_type=std_logic lab=VBNC}
-C {devices/lab_pin.sym} 1220 1000 0 1 {name=l118 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 970 0 1 {name=l119 sig_type=std_logic lab=pnx}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=l120 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 1220 1030 0 1 {name=l121 sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} 1220 1000 0 1 {name=l122 sig_type=std_logic lab=VDD}
 T {one finger of the leg cascode} 1140 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=MNNT L=1 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 770 0 1 {name=l119 sig_type=std_logic lab=VBNC}
-C {devices/lab_pin.sym} 1480 800 0 0 {name=l120 sig_type=std_logic lab=VBNC}
-C {devices/lab_pin.sym} 1520 830 0 1 {name=l121 sig_type=std_logic lab=nns}
-C {devices/lab_pin.sym} 1520 800 0 1 {name=l122 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 770 0 1 {name=l123 sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} 1480 800 0 0 {name=l124 sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} 1520 830 0 1 {name=l125 sig_type=std_logic lab=nns}
+C {devices/lab_pin.sym} 1520 800 0 1 {name=l126 sig_type=std_logic lab=VSS}
 T {replica of the cells cascode} 1440 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=MNNB L=6 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 970 0 1 {name=l123 sig_type=std_logic lab=nns}
-C {devices/lab_pin.sym} 1480 1000 0 0 {name=l124 sig_type=std_logic lab=VBNC}
-C {devices/lab_pin.sym} 1520 1030 0 1 {name=l125 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1520 1000 0 1 {name=l126 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 970 0 1 {name=l127 sig_type=std_logic lab=nns}
+C {devices/lab_pin.sym} 1480 1000 0 0 {name=l128 sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} 1520 1030 0 1 {name=l129 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 1000 0 1 {name=l130 sig_type=std_logic lab=VSS}
 T {triode, sets 0.27 V under cascode} 1440 1045 0 0 0.2 0.2 {}
 T {VBPCL generator} 1740 680 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=MNLC1 L=1 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 770 0 1 {name=l127 sig_type=std_logic lab=VBPCL}
-C {devices/lab_pin.sym} 1780 800 0 0 {name=l128 sig_type=std_logic lab=VBNC}
-C {devices/lab_pin.sym} 1820 830 0 1 {name=l129 sig_type=std_logic lab=nl}
-C {devices/lab_pin.sym} 1820 800 0 1 {name=l130 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 770 0 1 {name=l131 sig_type=std_logic lab=VBPCL}
+C {devices/lab_pin.sym} 1780 800 0 0 {name=l132 sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} 1820 830 0 1 {name=l133 sig_type=std_logic lab=nl}
+C {devices/lab_pin.sym} 1820 800 0 1 {name=l134 sig_type=std_logic lab=VSS}
 T {cascode, node sits above 0.6 V} 1740 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1000 0 0 {name=MNL1 L=4 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 970 0 1 {name=l131 sig_type=std_logic lab=nl}
-C {devices/lab_pin.sym} 1780 1000 0 0 {name=l132 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1820 1030 0 1 {name=l133 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1820 1000 0 1 {name=l134 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 970 0 1 {name=l135 sig_type=std_logic lab=nl}
+C {devices/lab_pin.sym} 1780 1000 0 0 {name=l136 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1820 1030 0 1 {name=l137 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 1000 0 1 {name=l138 sig_type=std_logic lab=VSS}
 T {unit, four make 10 uA} 1740 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 800 0 0 {name=MNLC2 L=1 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 770 0 1 {name=l135 sig_type=std_logic lab=VBPCL}
-C {devices/lab_pin.sym} 2080 800 0 0 {name=l136 sig_type=std_logic lab=VBNC}
-C {devices/lab_pin.sym} 2120 830 0 1 {name=l137 sig_type=std_logic lab=nl}
-C {devices/lab_pin.sym} 2120 800 0 1 {name=l138 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2120 770 0 1 {name=l139 sig_type=std_logic lab=VBPCL}
+C {devices/lab_pin.sym} 2080 800 0 0 {name=l140 sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} 2120 830 0 1 {name=l141 sig_type=std_logic lab=nl}
+C {devices/lab_pin.sym} 2120 800 0 1 {name=l142 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 1000 0 0 {name=MNL2 L=4 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 970 0 1 {name=l139 sig_type=std_logic lab=nl}
-C {devices/lab_pin.sym} 2080 1000 0 0 {name=l140 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 2120 1030 0 1 {name=l141 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2120 1000 0 1 {name=l142 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2120 970 0 1 {name=l143 sig_type=std_logic lab=nl}
+C {devices/lab_pin.sym} 2080 1000 0 0 {name=l144 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 2120 1030 0 1 {name=l145 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2120 1000 0 1 {name=l146 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 800 0 0 {name=MNLC3 L=1 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 770 0 1 {name=l143 sig_type=std_logic lab=VBPCL}
-C {devices/lab_pin.sym} 2380 800 0 0 {name=l144 sig_type=std_logic lab=VBNC}
-C {devices/lab_pin.sym} 2420 830 0 1 {name=l145 sig_type=std_logic lab=nl}
-C {devices/lab_pin.sym} 2420 800 0 1 {name=l146 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2420 770 0 1 {name=l147 sig_type=std_logic lab=VBPCL}
+C {devices/lab_pin.sym} 2380 800 0 0 {name=l148 sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} 2420 830 0 1 {name=l149 sig_type=std_logic lab=nl}
+C {devices/lab_pin.sym} 2420 800 0 1 {name=l150 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 1000 0 0 {name=MNL3 L=4 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 970 0 1 {name=l147 sig_type=std_logic lab=nl}
-C {devices/lab_pin.sym} 2380 1000 0 0 {name=l148 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 2420 1030 0 1 {name=l149 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2420 1000 0 1 {name=l150 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2420 970 0 1 {name=l151 sig_type=std_logic lab=nl}
+C {devices/lab_pin.sym} 2380 1000 0 0 {name=l152 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 2420 1030 0 1 {name=l153 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2420 1000 0 1 {name=l154 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 800 0 0 {name=MNLC4 L=1 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 770 0 1 {name=l151 sig_type=std_logic lab=VBPCL}
-C {devices/lab_pin.sym} 2680 800 0 0 {name=l152 sig_type=std_logic lab=VBNC}
-C {devices/lab_pin.sym} 2720 830 0 1 {name=l153 sig_type=std_logic lab=nl}
-C {devices/lab_pin.sym} 2720 800 0 1 {name=l154 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2720 770 0 1 {name=l155 sig_type=std_logic lab=VBPCL}
+C {devices/lab_pin.sym} 2680 800 0 0 {name=l156 sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} 2720 830 0 1 {name=l157 sig_type=std_logic lab=nl}
+C {devices/lab_pin.sym} 2720 800 0 1 {name=l158 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 1000 0 0 {name=MNL4 L=4 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 970 0 1 {name=l155 sig_type=std_logic lab=nl}
-C {devices/lab_pin.sym} 2680 1000 0 0 {name=l156 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 2720 1030 0 1 {name=l157 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2720 1000 0 1 {name=l158 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2720 970 0 1 {name=l159 sig_type=std_logic lab=nl}
+C {devices/lab_pin.sym} 2680 1000 0 0 {name=l160 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 2720 1030 0 1 {name=l161 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2720 1000 0 1 {name=l162 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 800 0 0 {name=MPLT L=4.5 W=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3020 770 0 1 {name=l159 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2980 800 0 0 {name=l160 sig_type=std_logic lab=VBPCL}
-C {devices/lab_pin.sym} 3020 830 0 1 {name=l161 sig_type=std_logic lab=pls}
-C {devices/lab_pin.sym} 3020 800 0 1 {name=l162 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3020 770 0 1 {name=l163 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2980 800 0 0 {name=l164 sig_type=std_logic lab=VBPCL}
+C {devices/lab_pin.sym} 3020 830 0 1 {name=l165 sig_type=std_logic lab=pls}
+C {devices/lab_pin.sym} 3020 800 0 1 {name=l166 sig_type=std_logic lab=VDD}
 T {triode, mirror Vsd near 0.35 V} 2940 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 1000 0 0 {name=MPLB L=2 W=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3020 970 0 1 {name=l163 sig_type=std_logic lab=pls}
-C {devices/lab_pin.sym} 2980 1000 0 0 {name=l164 sig_type=std_logic lab=VBPCL}
-C {devices/lab_pin.sym} 3020 1030 0 1 {name=l165 sig_type=std_logic lab=VBPCL}
-C {devices/lab_pin.sym} 3020 1000 0 1 {name=l166 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3020 970 0 1 {name=l167 sig_type=std_logic lab=pls}
+C {devices/lab_pin.sym} 2980 1000 0 0 {name=l168 sig_type=std_logic lab=VBPCL}
+C {devices/lab_pin.sym} 3020 1030 0 1 {name=l169 sig_type=std_logic lab=VBPCL}
+C {devices/lab_pin.sym} 3020 1000 0 1 {name=l170 sig_type=std_logic lab=VDD}
 T {replica of output mirror cascode} 2940 1045 0 0 0.2 0.2 {}
 T {decoupling} -60 1480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1600 0 0 {name=MCBN L=10 W=240 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 1570 0 1 {name=l167 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l168 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 20 1630 0 1 {name=l169 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 1600 0 1 {name=l170 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l171 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l172 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l173 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=l174 sig_type=std_logic lab=VSS}
 T {20 pF, low Vt stays inverted} -60 1645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1600 0 0 {name=MCBNC L=10 W=120 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 1570 0 1 {name=l171 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 280 1600 0 0 {name=l172 sig_type=std_logic lab=VBNC}
-C {devices/lab_pin.sym} 320 1630 0 1 {name=l173 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 320 1600 0 1 {name=l174 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 1570 0 1 {name=l175 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 280 1600 0 0 {name=l176 sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} 320 1630 0 1 {name=l177 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 1600 0 1 {name=l178 sig_type=std_logic lab=VSS}
 T {10 pF to VSS} 240 1645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1600 0 0 {name=MCBP L=10 W=360 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 1570 0 1 {name=l175 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 580 1600 0 0 {name=l176 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 620 1630 0 1 {name=l177 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 620 1600 0 1 {name=l178 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 1570 0 1 {name=l179 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 580 1600 0 0 {name=l180 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 620 1630 0 1 {name=l181 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 1600 0 1 {name=l182 sig_type=std_logic lab=VDD}
 T {30 pF, filters 10 MHz ripple} 540 1645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1600 0 0 {name=MCBPC L=10 W=120 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 920 1570 0 1 {name=l179 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 880 1600 0 0 {name=l180 sig_type=std_logic lab=VBPC}
-C {devices/lab_pin.sym} 920 1630 0 1 {name=l181 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 1600 0 1 {name=l182 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 1570 0 1 {name=l183 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 880 1600 0 0 {name=l184 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 920 1630 0 1 {name=l185 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 1600 0 1 {name=l186 sig_type=std_logic lab=VDD}
 T {10 pF, low Vt stays inverted} 840 1645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1600 0 0 {name=MCBPCL L=10 W=120 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1570 0 1 {name=l183 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1180 1600 0 0 {name=l184 sig_type=std_logic lab=VBPCL}
-C {devices/lab_pin.sym} 1220 1630 0 1 {name=l185 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1220 1600 0 1 {name=l186 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 1570 0 1 {name=l187 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1180 1600 0 0 {name=l188 sig_type=std_logic lab=VBPCL}
+C {devices/lab_pin.sym} 1220 1630 0 1 {name=l189 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 1600 0 1 {name=l190 sig_type=std_logic lab=VDD}
 T {10 pF to VDD} 1140 1645 0 0 0.2 0.2 {}
