@@ -17,6 +17,13 @@ vleg3 vc3 0 0.89
 vleg4 vc4 0 0.89
 vleg5 vc5 0 0.89
 
+* one unit of each gate line, as the other blocks draw them
+xunitn nunit vbn 0 0 sky130_fd_pr__nfet_01v8 W=5 L=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xunitnc dunitn vbnc nunit 0 sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vunitn dunitn 0 0.89
+xunitp dunitp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vunitp dunitp 0 0.89
+
 * 2x mirrors of cells 1 to 5, output held at the comparator trip point
 xmirror1 in1 out1 in1 vbnc vbp vbpc vdd 0 gain_mirror_a
 xmirror2 in2 out2 in2 vbnc vbp vbpc vdd 0 gain_mirror_a
@@ -76,6 +83,10 @@ echo "range_4_pct = $&range_4_pct"
 echo "leg1_pct = $&leg1_pct"
 echo "bank_pct = $&bank_pct"
 echo "full_scale_pct = $&full_scale_pct"
+let vbn_unit_ua = -i(vunitn) * 1e6
+let vbp_unit_ua = i(vunitp) * 1e6
+echo "vbn_unit_ua = $&vbn_unit_ua"
+echo "vbp_unit_ua = $&vbp_unit_ua"
 
 * standing-current residue with no input, 2 Ib out against twice the mirrored Ib
 alter iin1 dc = 0
