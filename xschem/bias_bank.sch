@@ -119,8 +119,9 @@ T {start-up pull on VBP} 2340 45 0 0 0.2 0.2 {}
 T {MNSP lets the copy pull VBP down while pdy sits below it. once the diode
 conducts it is nearly off, and any current left only shares the path from pdy
 to VBP with MPLS, so the diode current does not change.} 2340 400 0 0 0.2 0.2 {}
-T {the shift current adds to the copy in the pmos diode, so an error
-here moves every leg. it is sized with the transfer.} 1740 -90 0 0 0.2 0.2 {}
+T {the shift current adds to the copy in the pmos diode, so an error here moves
+every leg. MSC is in triode at ss_cold, where VBP sits at 0.27 V, which
+takes 1 % from the shift current and 0.1 % from the legs there.} 1740 -90 0 0 0.2 0.2 {}
 T {pmos diode} 2640 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=MPD1 L=20 W=306 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 -30 0 1 {name=l71 sig_type=std_logic lab=VDD}
