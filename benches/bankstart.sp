@@ -90,7 +90,10 @@ foreach case e l
   echo "{$case}_vbnc_error_mv = $&vbnc_error_mv"
   echo "{$case}_vbpcl_error_mv = $&vbpcl_error_mv"
 end
+echo "vbn = $steady_bn"
+echo "vbnc = $steady_bnc"
 echo "vbp = $steady_bp"
 echo "vbpc = $steady_bpc"
+echo "vbpcl = $steady_bpcl"
 .endc
 .end
