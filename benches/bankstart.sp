@@ -5,10 +5,10 @@
 xbias IREF VBN VBNC VBP VBPC VBPCL VDD VSS bias_bank
 cpd VDD iin 1p
 xbuffer iin in1 VBN VDD VSS rgc_buffer
-xmirror1 in1 VC iin VBNC VBP VBPC VDD VSS gain_mirror_a
-xmirror2 in2 VC in2 VBNC VBP VBPC VDD VSS gain_mirror_a
-xmirror3 in3 VC in3 VBNC VBP VBPC VDD VSS gain_mirror_b
-xmirror4 in4 VC in4 VBNC VBP VBPC VDD VSS gain_mirror_b
+xmirror1 in1 VC VBNC VBP VBPC VDD VSS gain_mirror_a
+xmirror2 in2 VC VBNC VBP VBPC VDD VSS gain_mirror_a
+xmirror3 in3 VC VBNC VBP VBPC VDD VSS gain_mirror_b
+xmirror4 in4 VC VBNC VBP VBPC VDD VSS gain_mirror_b
 xmirror5 in5 VC VBNC VSS gain_mirror_c
 xmirror6 in6 VC VBNC VSS gain_mirror_c
 xmirror7 in7 VC VBNC VSS gain_mirror_c

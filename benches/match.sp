@@ -25,10 +25,10 @@ xunitp dunitp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=4 nf=1 ad=1.45 as=1.45 p
 vunitp dunitp 0 0.89
 
 * 2x mirrors of cells 1 to 5, output held at the comparator trip point
-xmirror1 in1 out1 in1 vbnc vbp vbpc vdd 0 gain_mirror_a
-xmirror2 in2 out2 in2 vbnc vbp vbpc vdd 0 gain_mirror_a
-xmirror3 in3 out3 in3 vbnc vbp vbpc vdd 0 gain_mirror_b
-xmirror4 in4 out4 in4 vbnc vbp vbpc vdd 0 gain_mirror_b
+xmirror1 in1 out1 vbnc vbp vbpc vdd 0 gain_mirror_a
+xmirror2 in2 out2 vbnc vbp vbpc vdd 0 gain_mirror_a
+xmirror3 in3 out3 vbnc vbp vbpc vdd 0 gain_mirror_b
+xmirror4 in4 out4 vbnc vbp vbpc vdd 0 gain_mirror_b
 xmirror5 in5 out5 vbnc 0 gain_mirror_c
 iin1 0 in1 10u
 iin2 0 in2 10u

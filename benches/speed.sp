@@ -9,20 +9,20 @@ xbias iref vbn vbnc vbp vbpc vbpcl vdd 0 bias_bank
 cpd vdd iin 1p
 ipd vdd iin pwl(0 0 1u 0 1.001u 1.26953u)
 xbuffer iin in1 vbn vdd 0 rgc_buffer
-xmirror1 in1 out1 iin vbnc vbp vbpc vdd 0 gain_mirror_a
+xmirror1 in1 out1 vbnc vbp vbpc vdd 0 gain_mirror_a
 vout1 out1 0 0.89
 
 * cell 2 falling from full range to the 39 nA residue of codes 127 and 128
 iin2 0 in2 pwl(0 10u 1u 10u 1.001u 39.0625n)
-xmirror2 in2 out2 in2 vbnc vbp vbpc vdd 0 gain_mirror_a
+xmirror2 in2 out2 vbnc vbp vbpc vdd 0 gain_mirror_a
 vout2 out2 0 0.89
 
 * gate capacitance at the standing current, grades a and b
 iac3 0 in3 dc 0 ac 1
-xmirror3 in3 out3 in3 vbnc vbp vbpc vdd 0 gain_mirror_a
+xmirror3 in3 out3 vbnc vbp vbpc vdd 0 gain_mirror_a
 vout3 out3 0 0.89
 iac4 0 in4 dc 0 ac 1
-xmirror4 in4 out4 in4 vbnc vbp vbpc vdd 0 gain_mirror_b
+xmirror4 in4 out4 vbnc vbp vbpc vdd 0 gain_mirror_b
 vout4 out4 0 0.89
 
 .control

@@ -4,25 +4,25 @@ xbias IREF VBN VBNC VBP VBPC VBPCL VDD VSS bias_bank
 xbuffer IIN IN1 VBN VDD VSS rgc_buffer
 
 * cell 1
-xmirror1 IN1 VC1 IIN VBNC VBP VBPC VDD VSS gain_mirror_a
+xmirror1 IN1 VC1 VBNC VBP VBPC VDD VSS gain_mirror_a
 xref1 VC1 VBP VBPC VDD ref_leg
 xcell1 VC1 IN2 VO1 VBP VBPCL VDD VSS fold_cell
 xbit1 VO1 D7 VDD VSS restorer
 
 * cell 2
-xmirror2 IN2 VC2 IN2 VBNC VBP VBPC VDD VSS gain_mirror_a
+xmirror2 IN2 VC2 VBNC VBP VBPC VDD VSS gain_mirror_a
 xref2 VC2 VBP VBPC VDD ref_leg
 xcell2 VC2 IN3 VO2 VBP VBPCL VDD VSS fold_cell
 xbit2 VO2 D6 VDD VSS restorer
 
 * cell 3
-xmirror3 IN3 VC3 IN3 VBNC VBP VBPC VDD VSS gain_mirror_b
+xmirror3 IN3 VC3 VBNC VBP VBPC VDD VSS gain_mirror_b
 xref3 VC3 VBP VBPC VDD ref_leg
 xcell3 VC3 IN4 VO3 VBP VBPCL VDD VSS fold_cell
 xbit3 VO3 D5 VDD VSS restorer
 
 * cell 4
-xmirror4 IN4 VC4 IN4 VBNC VBP VBPC VDD VSS gain_mirror_b
+xmirror4 IN4 VC4 VBNC VBP VBPC VDD VSS gain_mirror_b
 xref4 VC4 VBP VBPC VDD ref_leg
 xcell4 VC4 IN5 VO4 VBP VBPCL VDD VSS fold_cell
 xbit4 VO4 D4 VDD VSS restorer

@@ -6,12 +6,11 @@ S {}
 E {}
 C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=IN}
 C {devices/iopin.sym} -300 -260 0 0 {name=p2 lab=OUT}
-C {devices/opin.sym} -300 -220 0 0 {name=p3 lab=IB}
-C {devices/ipin.sym} -300 -180 0 0 {name=p4 lab=VBNC}
-C {devices/ipin.sym} -300 -140 0 0 {name=p5 lab=VBP}
-C {devices/ipin.sym} -300 -100 0 0 {name=p6 lab=VBPC}
-C {devices/iopin.sym} -300 -60 0 0 {name=p7 lab=VDD}
-C {devices/iopin.sym} -300 -20 0 0 {name=p8 lab=VSS}
+C {devices/ipin.sym} -300 -220 0 0 {name=p3 lab=VBNC}
+C {devices/ipin.sym} -300 -180 0 0 {name=p4 lab=VBP}
+C {devices/ipin.sym} -300 -140 0 0 {name=p5 lab=VBPC}
+C {devices/iopin.sym} -300 -100 0 0 {name=p6 lab=VDD}
+C {devices/iopin.sym} -300 -60 0 0 {name=p7 lab=VSS}
 T {input} -60 280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MC1 L=1 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l1 sig_type=std_logic lab=IN}
@@ -79,7 +78,7 @@ C {devices/lab_pin.sym} 20 1200 0 1 {name=l44 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1000 0 0 {name=MBC1 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 970 0 1 {name=l45 sig_type=std_logic lab=X1}
 C {devices/lab_pin.sym} 280 1000 0 0 {name=l46 sig_type=std_logic lab=VBPC}
-C {devices/lab_pin.sym} 320 1030 0 1 {name=l47 sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} 320 1030 0 1 {name=l47 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 320 1000 0 1 {name=l48 sig_type=std_logic lab=VDD}
 T {leg cascode finger} 240 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MB2T L=20 W=48 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -112,5 +111,6 @@ C {devices/lab_pin.sym} 1520 970 0 1 {name=l69 sig_type=std_logic lab=X3}
 C {devices/lab_pin.sym} 1480 1000 0 0 {name=l70 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 1520 1030 0 1 {name=l71 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1520 1000 0 1 {name=l72 sig_type=std_logic lab=VDD}
-T {IB joins IN directly, or at cell 1 through the input buffer, which then never
-turns off at zero input. 2 Ib is booked as a reference error of the cell.} -60 1320 0 0 0.2 0.2 {}
+T {Ib is fed at IN, not through the input buffer, because the photodiode keeps only
+0.29 V from VDD at ff_hot, too little for a cascoded unit. 2 Ib is booked as a
+reference error of the cell.} -60 1320 0 0 0.2 0.2 {}
