@@ -1,0 +1,437 @@
+Matching, speed and start-up
+============================
+
+The copies that set the code widths are the reference legs, the 2x gain mirrors and the transfer of
+IREF in the bias bank. Each matched group is drawn as a few full-area instances, and where the area
+needs a longer channel than the kit's largest bin (L=20) the devices are stacked in series at the
+W/L of the first chain. The figures below are on the schematic netlists with the kit's mismatch
+models (``MC_MM_SWITCH=1``).
+
+Devices
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - group
+     - devices
+     - gate area
+     - current
+     - gm/Id at tt
+   * - ref_leg (every cell)
+     - copy of VBP
+     - pfet_01v8, two of W=245 L=20 in series
+     - 9,800 um2
+     - 10 uA
+     - 8
+   * - bias_bank
+     - pmos diode
+     - pfet_01v8, two of W=306 L=20 in series
+     - 12,240 um2
+     - 12.5 uA
+     - 8
+   * - bias_bank
+     - reference diode and copy (VBR)
+     - nfet_01v8, four of W=100 L=20 in series, each side
+     - 8,000 um2 a side
+     - 10 uA
+     - 7.6
+   * - bias_bank
+     - level-shift current (VBR)
+     - nfet_01v8, four of W=25 L=20 in series
+     - 2,000 um2
+     - 2.5 uA
+     - 7.6
+   * - gain_mirror_a (cells 1 and 2)
+     - input, output
+     - nfet_01v8, two of W=140 L=14 in series, output two such stacks
+     - 3,920 and 7,840 um2
+     - Ib to 10 uA + Ib
+     - 14
+   * - gain_mirror_b (cells 3 and 4)
+     - input, output
+     - nfet_01v8, two of W=100 L=10 in series, output two such stacks
+     - 2,000 and 4,000 um2
+     - Ib to 10 uA + Ib
+     - 14
+   * - gain_mirror_c (cells 5 to 8)
+     - input, output
+     - nfet_01v8, W=40 L=8, output two such devices
+     - 320 and 640 um2
+     - 0 to 10 uA
+     - 14
+   * - gain_mirror_a
+     - standing current Ib, 2 Ib
+     - pfet_01v8, two of W=48 L=20 in series a unit, one unit in and two out
+     - 1,920 um2 a unit
+     - 2 uA a unit
+     - 8
+   * - gain_mirror_b
+     - standing current Ib, 2 Ib
+     - pfet_01v8, two of W=24 L=20 in series a unit, one unit in and two out
+     - 960 um2 a unit
+     - 1 uA a unit
+     - 8
+
+The 2x mirrors keep W/L 5 for 10 uA, so the diode of cell 1's mirror, which is the input of cell 2,
+stays at 0.705 V at ss_cold with 10 uA and the standing current. Every mirror cascode is W=20 L=1 in
+four fingers for each 10 uA, the density of grade a. Grades b and c had two fingers and one finger
+before, which ran their cascodes at two and four times that density.
+
+Standing current
+----------------
+
+Each 2x mirror of cells 1 to 4 carries a standing current Ib at its input from a cascoded unit on
+VBP and VBPC, and two matched units feed 2 Ib into its output node, which is the comparison node of
+the cell. The fold therefore still sees 2 Iin and the mirror gate never leaves Vgs(Ib). The three
+units of a mirror form one array that the layout draws in common centroid. The array is placed in
+the gain_mirror block, whose ports are now IN, OUT, VBNC, VBP, VBPC, VDD and VSS for grades a and b.
+Grade c keeps IN, OUT, VBNC and VSS. Ib is 2 uA in grade a and 1 uA in grade b.
+
+Ib enters at the mirror input. A unit that fed it through the input buffer, so that the buffer
+would also stay on at zero input, starved at ff_hot, because the photodiode keeps only 0.29 V from
+VDD there. The func bench then read six wrong codes at ff_hot.
+
+Gate lines
+----------
+
+Every gate line keeps the current density of the first chain, so the blocks on it keep their
+currents. Because the long stacks carry less current than a W=5 L=4 unit at the same gate voltage,
+their widths are scaled so that the unit devices of the other blocks are unchanged to within 3 %.
+
+.. list-table:: One unit on each line (match bench, nominal)
+   :header-rows: 1
+
+   * - unit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - nfet_01v8 W=5 L=4 on VBN under W=5 L=1 on VBNC
+     - 2.508 uA
+     - 2.479 uA
+     - 2.552 uA
+   * - pfet_01v8 W=5 L=4 on VBP
+     - 2.522 uA
+     - 2.495 uA
+     - 2.566 uA
+
+The transfer of IREF runs on an internal line VBR at four times the density of VBN (gm/Id 7.6 in
+place of 14). At the density of VBN the same matching would need about 23,000 um2 a side. VBN is
+now made from a VBP unit through a cascoded diode of one VBN unit, and the sinks of VBPC and of the
+level-shift current hang on VBR. The IREF pin sits at 0.794 V at tt in place of 0.664 V, so the
+bench source's 100 Mohm takes 7.9 nA in place of 6.6 nA.
+
+Every PMOS cascode on VBPC (reference legs, standing-current units, bias bank) is now low-Vt, which
+lifts VBPC by about 0.45 V. At ss_cold it sits at 0.449 V in place of 0.078 V, so its sink is back
+in saturation, and each main device keeps 0.34 V across it.
+
+.. list-table:: Bias lines (V, bankstart bench, steady copy)
+   :header-rows: 1
+
+   * - line
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VBN
+     - 0.664
+     - 0.714
+     - 0.622
+   * - VBNC
+     - 0.948
+     - 0.966
+     - 0.930
+   * - VBP
+     - 0.535
+     - 0.265
+     - 0.797
+   * - VBPC
+     - 0.732
+     - 0.449
+     - 1.012
+   * - VBPCL
+     - 0.701
+     - 0.425
+     - 0.973
+
+Measured copy errors
+--------------------
+
+The match bench biases one bank, five reference legs and the mirrors of cells 1 to 5 at the
+comparator trip point (0.89 V) with 10 uA at each mirror input, which is the top of each cell's
+range where the range errors act. It prints each error in percent. Two runs of 20 samples were made
+at tt with ``signoff sim signoff/inufold.toml match --corner tt --samples 20 --seed N``. Seed 1
+draws samples 10001 to 10020 and seed 2 draws samples 20001 to 20020. The pooled column is the root
+mean square of the two.
+
+.. list-table:: Standard deviations at tt
+   :header-rows: 1
+
+   * - quantity
+     - seed 1
+     - seed 2
+     - pooled
+   * - gain of gain_mirror_a at 10 uA, with its standing current
+     - 0.091 %
+     - 0.088 %
+     - 0.090 %
+   * - gain of gain_mirror_b at 10 uA, with its standing current
+     - 0.156 %
+     - 0.151 %
+     - 0.154 %
+   * - gain of gain_mirror_c at 10 uA
+     - 0.298 %
+     - 0.328 %
+     - 0.313 %
+   * - leg pair 1 and 2
+     - 0.081 %
+     - 0.075 %
+     - 0.078 %
+   * - leg pair 2 and 3
+     - 0.070 %
+     - 0.086 %
+     - 0.078 %
+   * - leg pair 3 and 4
+     - 0.079 %
+     - 0.087 %
+     - 0.083 %
+   * - leg pair 4 and 5
+     - 0.065 %
+     - 0.099 %
+     - 0.084 %
+   * - range error e1 (legs 1 and 2, mirror of cell 2)
+     - 0.160 %
+     - 0.142 %
+     - 0.151 %
+   * - range error e2 (legs 2 and 3, mirror of cell 3)
+     - 0.167 %
+     - 0.178 %
+     - 0.173 %
+   * - range error e3 (legs 3 and 4, mirror of cell 4)
+     - 0.159 %
+     - 0.158 %
+     - 0.159 %
+   * - range error e4 (legs 4 and 5, mirror of cell 5)
+     - 0.278 %
+     - 0.319 %
+     - 0.299 %
+   * - leg 1 against IREF (bank transfer and leg 1)
+     - 0.076 %
+     - 0.081 %
+     - 0.079 %
+   * - mean of five legs against IREF (bank transfer)
+     - 0.065 %
+     - 0.077 %
+     - 0.071 %
+   * - full-scale error f
+     - 0.095 %
+     - 0.104 %
+     - 0.100 %
+   * - standing-current residue, cell 1 (2 Ib = 4 uA)
+     - 6.8 nA
+     - 7.0 nA
+     - 6.9 nA
+   * - standing-current residue, cell 2
+     - 8.0 nA
+     - 8.0 nA
+     - 8.0 nA
+   * - standing-current residue, cell 3 (2 Ib = 2 uA)
+     - 4.3 nA
+     - 6.4 nA
+     - 5.5 nA
+   * - standing-current residue, cell 4
+     - 5.1 nA
+     - 4.8 nA
+     - 5.0 nA
+
+The standing-current residue is the output current with no input, which is 2 Ib against twice the
+mirrored Ib. It is contained in the mirror gains above, so it is not added again. The bank transfer
+still holds a fifth of one leg's own error. With 20 samples each standard deviation is known to
+about 16 %.
+
+The nominal runs show these systematic errors, which include the 100 Mohm of the bench source:
+
+.. list-table:: Systematic errors (match bench, nominal)
+   :header-rows: 1
+
+   * - quantity
+     - tt
+     - ss_cold
+     - ff_hot
+   * - leg 1 against 10 uA
+     - +0.005 %
+     - -0.117 %
+     - +0.082 %
+   * - gain of gain_mirror_a at 10 uA
+     - +0.012 %
+     - +0.012 %
+     - +0.013 %
+   * - full-scale error f
+     - -0.007 %
+     - -0.129 %
+     - +0.068 %
+
+The shift of leg 1 over the corners comes mainly from the level-shift current of the bank. Its
+cascode sits in triode at ss_cold, where VBP is 0.27 V, and it loses 1 % of its 2.5 uA there.
+
+Sums
+----
+
+The sums of the accuracy budget are recomputed from the pooled deviations. The range errors e5 to
+e7 are taken equal to e4, because each holds a leg pair and a grade c mirror. The output mirror
+terms h belong to the fold cell and are not included.
+
+.. list-table:: Sums at tt, untrimmed
+   :header-rows: 1
+
+   * - sum
+     - terms used
+     - 1 sigma
+     - 3 sigma
+     - budget
+     - status
+   * - code 0 present
+     - 128 e1 = 0.194, 64 e2 = 0.110, 32 e3 = 0.051, 16 e4 = 0.048, 8 e5 to 2 e7 = 0.027 LSB
+     - 0.235 LSB
+     - 0.71 LSB
+     - 0.9 LSB
+     - met
+   * - code 255 present below 10 uA
+     - code 0 terms, 256 f = 0.255 LSB
+     - 0.347 LSB
+     - 1.04 LSB
+     - 0.9 LSB
+     - missed, before h1 and h2
+   * - beside mid-scale
+     - 64 e2 to 2 e7
+     - 0.133 LSB
+     - 0.40 LSB
+     - 0.9 LSB
+     - met, before h3 to h7
+   * - function at code 224
+     - 224 f = 0.223 LSB, systematic f 0.016 LSB at tt and 0.29 LSB at ss_cold
+     - 0.223 LSB
+     - 0.68 LSB at tt
+     - 0.45 LSB
+     - missed, before h1 and leakage
+
+The code 0 and mid-scale sums are within budget. The code 255 and code 224 sums miss because of
+the full-scale error f, which needs about 0.07 % at 1 sigma. Most of it is the gain of cell 1's
+mirror. A mirror at gm/Id 14 cannot run denser, because its diode is the input of cell 2 and must
+stay under 0.72 V at ss_cold, and it cannot grow, because its 53 pF of gate already takes cell 1
+beyond its settling budget at code 32 (next section). The reference half (leg 1 and the bank,
+0.079 %) could be halved by four times the area of leg 1 and the pmos diode, which alone would bring
+the code 255 sum to about 0.95 LSB.
+
+Speed
+-----
+
+The speed bench measures the gate capacitance of each mirror at its standing current (from the
+input admittance at 10 kHz) and the settling of the mirror output to within half an LSB referred
+to the converter input, that is 39 nA at cell 1 and 78 nA at cell 2. Cell 1 is driven through the
+input buffer and the photodiode model by a step from zero to the centre of code 32. Cell 2 is
+driven by a current step from 10 uA to 39 nA, its input at codes 127 and 128.
+
+.. list-table:: Speed (speed bench)
+   :header-rows: 1
+
+   * - case
+     - tt
+     - ss_cold
+     - ff_hot
+     - budget
+   * - gate capacitance, gain_mirror_a
+     - 52.8 pF
+     - 54.9 pF
+     - 51.7 pF
+     -
+   * - gate capacitance, gain_mirror_b
+     - 26.3 pF
+     - 27.4 pF
+     - 25.8 pF
+     -
+   * - cell 1 at code 32, through the input buffer
+     - 6.84 us
+     - 6.02 us
+     - 7.93 us
+     - 4 us
+   * - cell 2 towards 39 nA at codes 127 and 128
+     - 5.76 us
+     - 5.02 us
+     - 6.49 us
+     - 8 us at ff_hot
+
+The stacked mirror shows half its gate capacitance at 10 MHz (28 pF for grade a), because the lower
+device of each stack charges through the channel of the upper one, so the settling follows the
+low-frequency value. Cell 2 meets its line with Ib at 2 uA, where 1 uA gave 8.6 us at tt. Cell 1
+misses its line. About 2.5 us of it is the input buffer, which carries no current at zero input and
+must first charge the photodiode node and its cascode gate.
+
+Input buffer
+------------
+
+The amplifier of rgc_buffer is widened from W=11 to W=22 (L=0.7), which lowers its source-gate
+drop and lifts IIN. The op bench on the whole chain gives the results below. The loop bench gives a
+phase margin of 65.3, 65.6 and 65.2 degrees at tt, ss_cold and ff_hot.
+
+.. list-table:: Input buffer (op bench, whole chain)
+   :header-rows: 1
+
+   * - quantity
+     - code
+     - tt
+     - ss_cold
+     - ff_hot
+   * - buffer cascode, IIN - IN1
+     - 255
+     - 0.666 V
+     - 0.240 V (0.194 V before)
+     - 1.062 V
+   * - photodiode reverse bias, VDD - IIN
+     - 1
+     - 0.476 V
+     - 0.675 V
+     - 0.300 V (0.344 V before)
+   * - input of cell 2, IN2
+     - 1
+     - 0.665 V
+     - 0.710 V
+     - 0.628 V
+
+One sink in place of two would lift the cascode to 0.28 V at ss_cold, but it halves the loop's
+unity-gain frequency and leaves the photodiode 0.24 V at ff_hot, so it was not taken.
+
+Start-up
+--------
+
+The bias bank has a state with VBNC and every current at zero. MNSU, driven by the reference current
+at the IREF pin, lifts VBNC until the reference diode's cascode conducts and then turns off. MNSP
+lets the copy pull VBP down while the pmos diode is still off, which shortens the slew of VBP and
+the gates of every leg on it (from 88 us to 63 us at tt). Once the diode conducts MNSP is nearly
+off, and what it still carries only shares the path from pdy to VBP with the level-shift device, so
+the diode current does not change.
+
+The bankstart bench ramps the supply from zero in 1 us with ``uic`` and runs the bank with its line
+loads (eight reference legs, the mirrors of all eight cells and the input buffer, without the fold
+cells) twice, once with the reference present from the start and once with it arriving 20 us late.
+A line has settled once it stays within 5 mV of the operating point of a copy on a steady supply.
+
+.. list-table:: Start-up (bankstart bench)
+   :header-rows: 1
+
+   * - case
+     - tt
+     - ss_cold
+     - ff_hot
+   * - reference present, every line settled after
+     - 62.5 us
+     - 65.3 us
+     - 60.6 us
+   * - reference 20 us late, every line settled after
+     - 82.5 us
+     - 85.3 us
+     - 80.6 us
+   * - largest line error at 120 us, either case
+     - 0.005 mV
+     - 0.004 mV
+     - 0.004 mV
