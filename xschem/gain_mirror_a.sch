@@ -17,13 +17,13 @@ C {devices/lab_pin.sym} 20 370 0 1 {name=l1 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l2 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l3 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {W/L of four cell units} -60 445 0 0 0.2 0.2 {}
+T {four cascode units of the cells} -60 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M1T L=14 W=140 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 370 0 1 {name=l5 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l6 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 320 430 0 1 {name=l7 sig_type=std_logic lab=S1}
 C {devices/lab_pin.sym} 320 400 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {W/L 5 as before, gm/Id near 12} 240 445 0 0 0.2 0.2 {}
+T {W/L 5 as before, gm/Id 14 at 10 uA} 240 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M1B L=14 W=140 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 570 0 1 {name=l9 sig_type=std_logic lab=S1}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l10 sig_type=std_logic lab=IN}

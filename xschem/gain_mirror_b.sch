@@ -17,7 +17,7 @@ C {devices/lab_pin.sym} 20 370 0 1 {name=l1 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l2 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l3 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {W/L of four cell units} -60 445 0 0 0.2 0.2 {}
+T {four cascode units of the cells} -60 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M1T L=10 W=100 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 370 0 1 {name=l5 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l6 sig_type=std_logic lab=IN}
