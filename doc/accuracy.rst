@@ -249,6 +249,50 @@ mirrored Ib. It is contained in the mirror gains above, so it is not added again
 still holds a fifth of one leg's own error. With 20 samples each standard deviation is known to
 about 16 %.
 
+One run of 20 samples with seed 1 at each of the other corners gives the deviations below. The
+gm/Id of every copy rises in the cold, so ss_cold is the worst corner, where the code 0 sum, taken
+as above, reaches 0.96 LSB at 3 sigma.
+
+.. list-table:: Standard deviations at the corners (seed 1)
+   :header-rows: 1
+
+   * - quantity
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gain of gain_mirror_a at 10 uA
+     - 0.091 %
+     - 0.113 %
+     - 0.084 %
+   * - range error e1
+     - 0.160 %
+     - 0.206 %
+     - 0.157 %
+   * - range error e2
+     - 0.167 %
+     - 0.248 %
+     - 0.186 %
+   * - range error e3
+     - 0.159 %
+     - 0.206 %
+     - 0.155 %
+   * - range error e4
+     - 0.278 %
+     - 0.338 %
+     - 0.256 %
+   * - leg 1 against IREF
+     - 0.076 %
+     - 0.090 %
+     - 0.068 %
+   * - full-scale error f
+     - 0.095 %
+     - 0.159 %
+     - 0.116 %
+   * - standing-current residue, cell 1
+     - 6.8 nA
+     - 8.1 nA
+     - 6.2 nA
+
 The nominal runs show these systematic errors, which include the 100 Mohm of the bench source:
 
 .. list-table:: Systematic errors (match bench, nominal)
@@ -360,6 +404,34 @@ driven by a current step from 10 uA to 39 nA, its input at codes 127 and 128.
      - 5.02 us
      - 6.49 us
      - 8 us at ff_hot
+
+The step bench on the whole chain, which steps from zero to each of the eight code centres, gives
+the slowest settling below. The first chain, with 80 um2 mirrors and no standing current, settled
+within 5.1 to 5.6 us.
+
+.. list-table:: Whole-chain step (step bench, schematic)
+   :header-rows: 1
+
+   * - quantity
+     - tt
+     - ss_cold
+     - ff_hot
+     - budget
+   * - slowest settling
+     - 9.51 us (code 129)
+     - 7.66 us (code 32)
+     - 10.50 us (code 32)
+     - 15 us
+   * - step to code 32
+     - 8.74 us
+     - 7.66 us
+     - 10.50 us
+     -
+   * - step to code 127
+     - 8.64 us
+     - 7.34 us
+     - 9.49 us
+     -
 
 The stacked mirror shows half its gate capacitance at 10 MHz (28 pF for grade a), because the lower
 device of each stack charges through the channel of the upper one, so the settling follows the
