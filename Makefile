@@ -1,5 +1,5 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-BLOCKS := rgc_buffer bias_bank ref_leg gain_mirror_a gain_mirror_b gain_mirror_c fold_cell restorer
+BLOCKS := rgc_buffer bias_bank ref_leg gain_mirror_a gain_mirror_b gain_mirror_c fold_cell_a fold_cell_b restorer
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 BENCHES := func ripple step ramp power loop cellloop op dcsweep supplysweep
 CONFIG := signoff/inufold.toml

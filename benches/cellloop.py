@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import subprocess
@@ -10,15 +9,32 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from inufold import loopgain  # noqa: E402
 
-CELL = "fold_cell"
-STEERING = ("xmsp", "xmsn")
-GATE_TERMINAL = 1
-BREAK_NETS = ("loop_break_p", "loop_break_n")
+CELLS = ("fold_cell_a", "fold_cell_b")
 REFERENCE = 10e-6
-DIFFERENCES = (40e-9, 1e-6, 10e-6)
+LOWEST = 20e-9
+HIGHEST = 10e-6
+PER_DECADE = 6
+TRIP_COARSE = (4.7e-6, 5.3e-6, 20e-9)
+TRIP_FINE = (20e-9, 0.5e-9)
 AC_SWEEP = "dec 20 1 10g"
 RIPPLE_STEP = 0.1
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# a conducting steering device must carry at least this share of the difference current
+CONDUCTING_SHARE = 0.5
+
+STEERING_PMOS = "@m.xcell.xmsp.msky130_fd_pr__pfet_01v8_lvt[id]"
+STEERING_NMOS = "@m.xcell.xmsn.msky130_fd_pr__nfet_01v8_lvt[id]"
+
+# each loop is broken at the gates that it drives; the probe runs from the gates to the driving net
+LOOPS = {
+    "comparator": {"instances": (("xmsp", 1), ("xmsn", 1)), "driving": "vs", "ports": ("VS",)},
+    "follower": {"instances": (("xmf", 1),), "driving": "omin", "ports": ("OMIN",)},
+}
+
+
+class BenchError(Exception):
+    pass
 
 
 def fail(message):
@@ -33,23 +49,82 @@ def environment(name):
     return value
 
 
-# up: the reference exceeds twice the input and the steering pmos conducts; down: the other way
-def points():
+def differences():
+    count = 0
+    values = []
+    while True:
+        value = LOWEST * 10 ** (count / PER_DECADE)
+        if value >= HIGHEST * (1 - 1e-9):
+            break
+        values.append(value)
+        count += 1
+    values.append(HIGHEST)
+    return values
+
+
+# up: twice the input is below the trip and the steering pmos conducts; down: the nmos conducts.
+# the input cannot go negative, so the largest up point stops at zero input
+def points(trip):
+    if not trip > 0:
+        raise BenchError(f"trip current {trip!r} is not positive")
     rows = []
-    for difference in DIFFERENCES:
-        rows.append(("up", difference, (REFERENCE - difference) / 2))
-        rows.append(("down", difference, (REFERENCE + difference) / 2))
+    for difference in differences():
+        if difference <= 2 * trip:
+            rows.append(("up", difference, trip - difference / 2))
+        elif not any(row[0] == "up" and row[2] == 0 for row in rows):
+            rows.append(("up", 2 * trip, 0.0))
+    for difference in differences():
+        rows.append(("down", difference, trip + difference / 2))
     return rows
+
+
+def check_conduction(direction, difference, pmos, nmos):
+    pmos, nmos = abs(pmos), abs(nmos)
+    conducting, other = (pmos, nmos) if direction == "up" else (nmos, pmos)
+    name = "pmos" if direction == "up" else "nmos"
+    if conducting < CONDUCTING_SHARE * difference or other >= conducting:
+        raise BenchError(f"{direction} {difference * 1e9:.1f} nA: steering {name} carries "
+                         f"{conducting * 1e9:.2f} nA against {other * 1e9:.2f} nA in the other device")
+
+
+# entries are (cell, loop, direction, difference, margin)
+def worst(entries):
+    entries = list(entries)
+    if not entries:
+        raise BenchError("no loop margins")
+    try:
+        label, _ = loopgain.lowest((entry[:-1], entry[-1]) for entry in entries)
+    except loopgain.LoopError as error:
+        raise BenchError(str(error)) from error
+    return next(entry for entry in entries if entry[:-1] == label)
+
+
+def fixture(supply):
+    return f"""vdd vdd 0 {supply}
+iref 0 iref {REFERENCE:g}
+rsource iref 0 100meg
+csource iref 0 1p
+xbias iref vbn vbnc vbp vbpc vbpcl vdd 0 bias_bank
+ipd vdd in dc 0
+cpd in 0 1p
+xmirror in vc vbnc 0 gain_mirror_a
+xleg vc vbp vbpc vdd ref_leg
+xbit vo bit vdd 0 restorer
+cbit bit 0 20f
+xnext out next vbnc 0 gain_mirror_a
+vnext next 0 0.95
+"""
 
 
 def loop_control(rows):
     runs = []
     for index, (_, _, current) in enumerate(rows):
-        runs.append(f"""alter ipd dc={current:.6g}
+        runs.append(f"""alter ipd dc={current:.9g}
 op
+let pmos_id = {STEERING_PMOS}
+let nmos_id = {STEERING_NMOS}
 let vc_v = v(vc)
-let vo_v = v(vo)
-echo "operating {index} $&vc_v $&vo_v"
+echo "operating {index} $&vc_v $&pmos_id $&nmos_id"
 alter vprobe acmag=1
 alter iprobe acmag=0
 ac {AC_SWEEP}
@@ -62,30 +137,14 @@ destroy all""")
     return "\n".join(runs)
 
 
-def fixture(supply):
-    return f"""vdd vdd 0 {supply}
-iref 0 iref {REFERENCE:g}
-rsource iref 0 100meg
-csource iref 0 1p
-xbias iref vbn vbnc vbp vbpc vbpcl vdd 0 bias_bank
-ipd vdd in dc 0
-cpd vdd in 1p
-xmirror in vc vbnc 0 gain_mirror_a
-xleg vc vbp vbpc vdd ref_leg
-xbit vo bit vdd 0 restorer
-cbit bit 0 20f
-xnext out next vbnc 0 gain_mirror_a
-vnext next 0 0.95
-"""
-
-
-def loop_deck(header, netlist, rows):
-    return f"""* folding cell loop gain, tian injection at the steering gates
+def loop_deck(header, netlist, cell, loop, rows):
+    ports = " ".join(["brk"] * len(LOOPS[loop]["instances"]) + [LOOPS[loop]["driving"]] * len(LOOPS[loop]["ports"]))
+    return f"""* folding cell {loop} loop gain, tian injection at the gates it drives
 .include {header}
 .include {netlist}
 {fixture("{vdd}")}
-xcell vc out vo vbp vbpcl vdd 0 brk brk {CELL}
-vprobe brk vo dc 0 ac 0
+xcell vc out vo vbp vbn vbnc vdd 0 {ports} {cell}
+vprobe brk {LOOPS[loop]["driving"]} dc 0 ac 0
 iprobe 0 brk dc 0 ac 0
 .control
 set wr_singlescale
@@ -96,15 +155,16 @@ option noinit
 """
 
 
-# trip point from a fine dc sweep about half the reference, at the supply and 100 mV above
-def trip_deck(header, netlist):
+# a coarse sweep finds the trip and a fine one about it measures it, because every point near the
+# trip is slow to converge
+def trip_deck(header, netlist, cell):
+    start, stop, step = TRIP_COARSE
+    span, fine = TRIP_FINE
     return f"""* folding cell trip point and supply coupling
 .include {header}
 .include {netlist}
-.param supply={{vdd}}
-{fixture("{supply}")}
-xcell vc out vo vbp vbpcl vdd 0 {CELL}
-vhold hold 0 0
+{fixture("{vdd}")}
+xcell vc out vo vbp vbn vbnc vdd 0 {cell}
 .control
 set wr_singlescale
 option noinit
@@ -114,16 +174,34 @@ let levels[1] = @vdd[dc] + {RIPPLE_STEP}
 let k = 0
 while k < 2
   alter vdd dc = levels[k]
-  dc ipd 4.9u 5.1u 0.5n
   let half = levels[k] / 2
+  dc ipd {start:g} {stop:g} {step:g}
+  meas dc coarse when v(bit)=$&half
+  let low = coarse - {span:g}
+  let high = coarse + {span:g}
+  set low = "$&low"
+  set high = "$&high"
+  destroy all
+  dc ipd $low $high {fine:g}
   meas dc trip_current when v(bit)=$&half
   meas dc trip_vc find v(vc) when v(bit)=$&half
   echo "trip $&k $&trip_current $&trip_vc"
   destroy all
   let k = k + 1
 end
-alter vdd dc = levels[0]
-alter ipd dc = 5.05u
+.endc
+.end
+"""
+
+
+def coupling_deck(header, netlist, cell, trip):
+    return f"""* supply to comparison node capacitance
+.include {header}
+.include {netlist}
+{fixture("dc {vdd} ac 1")}
+xcell vc out vo vbp vbn vbnc vdd 0 {cell}
+.control
+alter ipd dc={trip + 50e-9:.9g}
 op
 let vc_op = v(vc)
 echo "hold $&vc_op"
@@ -132,14 +210,18 @@ echo "hold $&vc_op"
 """
 
 
-def coupling_deck(header, netlist, vc_level):
-    return f"""* supply to comparison node capacitance
+# without a cell the deck measures the reference leg, mirror and bank alone, so that the cell's own
+# share can be told apart from theirs
+def hold_deck(header, netlist, cell, vc_level, trip):
+    instance = f"xcell vc out vo vbp vbn vbnc vdd 0 {cell}" if cell else "rout out 0 1meg"
+    return f"""* supply to comparison node capacitance, node held
 .include {header}
 .include {netlist}
 {fixture("dc {vdd} ac 1")}
-xcell vc out vo vbp vbpcl vdd 0 {CELL}
+{instance}
 vhold vc 0 dc {vc_level:.6g}
 .control
+alter ipd dc={trip + 50e-9:.9g}
 ac lin 1 1meg 1meg
 let coupling = imag(i(vhold)) / (2 * pi * 1e6)
 echo "coupling $&coupling"
@@ -169,9 +251,12 @@ def tagged(output, tag, width):
             if len(words) != width + 1:
                 fail(f"garbled '{tag}' line: {line.strip()}")
             try:
-                rows[len(rows)] = [float(word) for word in words[1:]]
+                values = [float(word) for word in words[1:]]
             except ValueError:
                 fail(f"garbled '{tag}' line: {line.strip()}")
+            if not all(np.isfinite(values)):
+                fail(f"garbled '{tag}' line: {line.strip()}")
+            rows[len(rows)] = values
     return rows
 
 
@@ -186,6 +271,44 @@ def read_injection(path, rows):
     return table[:, 0], table[:, 1] + 1j * table[:, 2], table[:, 3] + 1j * table[:, 4]
 
 
+def broken_netlist(netlist, cell, loop):
+    broken = netlist
+    for instance, terminal in LOOPS[loop]["instances"]:
+        broken, _ = loopgain.move_terminal(broken, cell, instance, terminal, f"{loop}_break_{instance}")
+    nets = [f"{loop}_break_{instance}" for instance, _ in LOOPS[loop]["instances"]]
+    return loopgain.add_ports(broken, cell, nets + list(LOOPS[loop]["ports"]))
+
+
+def measure_loop(work, header, netlist, cell, loop, rows):
+    for stale in list(work.glob("voltage_*.txt")) + list(work.glob("current_*.txt")):
+        stale.unlink()
+    path = work / f"{cell}_{loop}.spice"
+    path.write_text(broken_netlist(netlist, cell, loop))
+    output = run(work, f"{cell}_{loop}", loop_deck(header, path.resolve(), cell, loop, rows))
+    operating = tagged(output, "operating", 4)
+    if len(operating) != len(rows):
+        fail(f"{cell} {loop}: {len(operating)} operating points in the log for {len(rows)} points")
+
+    entries = []
+    for index, (direction, difference, _) in enumerate(rows):
+        _, _, pmos, nmos = operating[index]
+        try:
+            check_conduction(direction, difference, pmos, nmos)
+        except BenchError as error:
+            fail(f"{cell} {loop}: {error}")
+        frequency, v_voltage, i_voltage = read_injection(work / f"voltage_{index}.txt", 0)
+        other, v_current, i_current = read_injection(work / f"current_{index}.txt", len(frequency))
+        if not np.allclose(frequency, other):
+            fail(f"{cell} {loop}: frequency grids differ at {direction} {difference * 1e9:.1f} nA")
+        try:
+            gain = loopgain.tian(v_voltage, i_voltage, v_current, i_current)
+            phase_margin, _, _, _ = loopgain.margins(frequency, gain)
+        except loopgain.LoopError as error:
+            fail(f"{cell} {loop} {direction} {difference * 1e9:.1f} nA: {error}")
+        entries.append((cell, loop, direction, difference, phase_margin))
+    return entries
+
+
 def main():
     header = Path(environment("SIGNOFF_HEADER")).resolve()
     netlist_path = environment("SIGNOFF_NETLIST")
@@ -195,60 +318,73 @@ def main():
         netlist = Path(netlist_path).read_text()
     except OSError as error:
         fail(f"{netlist_path}: {error.strerror}")
-
-    try:
-        broken = netlist
-        for instance, net in zip(STEERING, BREAK_NETS):
-            broken, _ = loopgain.move_terminal(broken, CELL, instance, GATE_TERMINAL, net)
-        broken = loopgain.add_ports(broken, CELL, BREAK_NETS)
-    except loopgain.LoopError as error:
-        fail(str(error))
-    broken_path = work / f"{CELL}_broken.spice"
-    broken_path.write_text(broken)
+    netlist_file = Path(netlist_path).resolve()
     if not (work / ".spiceinit").exists():
         (work / ".spiceinit").write_text(SPICEINIT)
-    for stale in list(work.glob("voltage_*.txt")) + list(work.glob("current_*.txt")):
-        stale.unlink()
 
-    rows = points()
-    output = run(work, "cellloop", loop_deck(header, broken_path.resolve(), rows))
-    if len(tagged(output, "operating", 3)) != len(rows):
-        fail("operating points missing from the log")
+    entries = []
+    figures = []
+    for cell in CELLS:
+        entries += measure_cell(work, header, netlist, netlist_file, cell, figures)
 
-    margins = []
-    for index, (direction, difference, _) in enumerate(rows):
-        frequency, v_voltage, i_voltage = read_injection(work / f"voltage_{index}.txt", 0)
-        other, v_current, i_current = read_injection(work / f"current_{index}.txt", len(frequency))
-        if not np.allclose(frequency, other):
-            fail(f"frequency grids differ at {direction} {difference:.3g} A")
-        label = f"{direction}_{difference * 1e9:.0f}na"
-        try:
-            gain = loopgain.tian(v_voltage, i_voltage, v_current, i_current)
-            phase_margin, unity, _, _ = loopgain.margins(frequency, gain)
-        except loopgain.LoopError as error:
-            fail(f"{label}: {error}")
-        margins.append((label, phase_margin, unity))
+    try:
+        cell, loop, direction, difference, margin = worst(entries)
+        groups = {}
+        for entry in entries:
+            groups.setdefault(entry[:3], []).append(entry)
+        lowest = {key: worst(group) for key, group in groups.items()}
+    except BenchError as error:
+        fail(str(error))
+    print(f"pm_deg = {margin:.2f}")
+    print(f"lowest margin in the {loop} loop of {cell}, {direction}, at {difference * 1e9:.1f} nA")
+    for (name, loop, side), entry in lowest.items():
+        print(f"pm_{name}_{loop}_{side}_deg = {entry[-1]:.2f}")
+        print(f"pm_{name}_{loop}_{side}_at_na = {entry[-2] * 1e9:.1f}")
+    for line in figures:
+        print(line)
 
-    netlist_file = Path(netlist_path).resolve()
-    output = run(work, "trip", trip_deck(header, netlist_file))
+
+def measure_cell(work, header, netlist, netlist_file, cell, figures):
+    output = run(work, f"{cell}_trip", trip_deck(header, netlist_file, cell))
     trips = tagged(output, "trip", 3)
-    holds = tagged(output, "hold", 1)
-    if len(trips) != 2 or len(holds) != 1:
-        fail("trip points missing from the log")
-    output = run(work, "coupling", coupling_deck(header, netlist_file, holds[0][0]))
-    couplings = tagged(output, "coupling", 1)
-    if len(couplings) != 1:
-        fail("coupling missing from the log")
+    if len(trips) != 2:
+        fail(f"{cell}: trip points missing from the log")
+    trip = trips[0][1]
 
-    label, worst, unity = min(margins, key=lambda row: row[1])
-    print(f"pm_deg = {worst:.2f}")
-    for name, value, frequency in margins:
-        print(f"pm_{name}_deg = {value:.2f}")
-        print(f"ugf_{name}_khz = {frequency / 1e3:.1f}")
-    print(f"trip_vc_v = {trips[0][2]:.4f}")
-    print(f"trip_shift_mv = {abs(trips[1][2] - trips[0][2]) * 1e3:.3f}")
-    print(f"trip_shift_na = {abs(trips[1][1] - trips[0][1]) * 1e9:.3f}")
-    print(f"vdd_to_vc_ff = {abs(couplings[0][0]) * 1e15:.2f}")
+    try:
+        rows = points(trip)
+    except BenchError as error:
+        fail(f"{cell}: {error}")
+    entries = []
+    for loop in LOOPS:
+        try:
+            entries += measure_loop(work, header, netlist, cell, loop, rows)
+        except loopgain.LoopError as error:
+            fail(f"{cell}: {error}")
+
+    output = run(work, f"{cell}_hold", coupling_deck(header, netlist_file, cell, trip))
+    holds = tagged(output, "hold", 1)
+    if len(holds) != 1:
+        fail(f"{cell}: comparison node level missing from the log")
+    output = run(work, f"{cell}_coupling", hold_deck(header, netlist_file, cell, holds[0][0], trip))
+    coupling = tagged(output, "coupling", 1)
+    output = run(work, f"{cell}_fixture", hold_deck(header, netlist_file, None, holds[0][0], trip))
+    fixture_only = tagged(output, "coupling", 1)
+    if len(coupling) != 1 or len(fixture_only) != 1:
+        fail(f"{cell}: coupling missing from the log")
+    total, reference = coupling[0][0], fixture_only[0][0]
+
+    figures += [
+        f"{cell}_points = {len(rows)}",
+        f"{cell}_trip_na = {trip * 1e9:.2f}",
+        f"{cell}_trip_vc_v = {trips[0][2]:.4f}",
+        f"{cell}_trip_shift_mv = {abs(trips[1][2] - trips[0][2]) * 1e3:.3f}",
+        f"{cell}_trip_shift_na = {abs(trips[1][1] - trips[0][1]) * 1e9:.3f}",
+        f"{cell}_vdd_to_vc_ff = {abs(total) * 1e15:.2f}",
+        f"{cell}_vdd_to_vc_own_ff = {abs(total - reference) * 1e15:.2f}",
+        f"{cell}_vdd_to_vc_fixture_ff = {abs(reference) * 1e15:.2f}",
+    ]
+    return entries
 
 
 if __name__ == "__main__":

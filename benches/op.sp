@@ -1,4 +1,4 @@
-* op: node voltages of the voltage budget at three inputs
+* op: saturation margins of every cell at six codes
 .include spice/inufold.spice
 .include benches/fixture.spice
 
@@ -11,40 +11,46 @@ ipd vdd iin 0
 xdut iin iref d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 inufold
 
 .control
-foreach code 1 128 255
+let lowest = 10
+foreach code 0 1 127 128 254 255
   alter ipd dc = ($code + 0.5) * 39.0625e-9
   op
-  let pd_bias = v(vdd) - v(iin)
-  let buffer_vsd = v(iin) - v(xdut.in1)
-  let ref_headroom = v(vdd) - v(xdut.vc1)
-  let steer_p_vds = v(xdut.vc1) - v(xdut.in2)
-  let steer_n_vds = v(xdut.xcell1.omin) - v(xdut.vc1)
-  let mirror_vds = v(xdut.xmirror1.n2)
-  let om_vsd = v(vdd) - v(xdut.xcell1.p2)
+  foreach k 1 2 3 4 5 6 7 8
+    let ref_unit = abs(@m.xdut.xref$k.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref$k.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
+    let ref_cascode = abs(@m.xdut.xref$k.xmpc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref$k.xmpc.msky130_fd_pr__pfet_01v8[vdsat])
+    let mirror_out = @m.xdut.xmirror$k.xm2a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror$k.xm2a.msky130_fd_pr__nfet_01v8[vdsat]
+    let mirror_cascode = @m.xdut.xmirror$k.xmc2a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror$k.xmc2a.msky130_fd_pr__nfet_01v8[vdsat]
+    let steer_p = abs(@m.xdut.xcell$k.xmsp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcell$k.xmsp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let steer_n = @m.xdut.xcell$k.xmsn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcell$k.xmsn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let omin_vc = v(xdut.xcell$k.omin) - v(xdut.vc$k)
+    let diode_drain = abs(@m.xdut.xcell$k.xmd1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcell$k.xmd1.msky130_fd_pr__pfet_01v8[vdsat])
+    let output_drain = abs(@m.xdut.xcell$k.xmo1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcell$k.xmo1.msky130_fd_pr__pfet_01v8[vdsat])
+    let output_cascode = abs(@m.xdut.xcell$k.xmq.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcell$k.xmq.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let follower_sink = @m.xdut.xcell$k.xmfs.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcell$k.xmfs.msky130_fd_pr__nfet_01v8[vdsat]
+    let standing_sink = @m.xdut.xcell$k.xmkdc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcell$k.xmkdc.msky130_fd_pr__nfet_01v8[vdsat]
+    let standing_out = @m.xdut.xcell$k.xmkoc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcell$k.xmkoc.msky130_fd_pr__nfet_01v8[vdsat]
+    foreach name ref_unit ref_cascode mirror_out mirror_cascode steer_p steer_n omin_vc diode_drain output_drain output_cascode follower_sink standing_sink standing_out
+      let value = $name
+      echo "margin_c$k\_$name\_$code = $&value"
+      if value < lowest
+        let lowest = value
+        set where = "cell $k, $name, code $code"
+      end
+    end
+  end
   let vc1 = v(xdut.vc1)
-  let vo1 = v(xdut.vo1)
-  let in1 = v(xdut.in1)
-  let in2 = v(xdut.in2)
-  echo "pd_bias_$code = $&pd_bias"
-  echo "buffer_vsd_$code = $&buffer_vsd"
+  let omin1 = v(xdut.xcell1.omin)
   echo "vc1_$code = $&vc1"
-  echo "vo1_$code = $&vo1"
-  echo "in1_$code = $&in1"
-  echo "in2_$code = $&in2"
-  echo "ref_headroom_$code = $&ref_headroom"
-  echo "steer_p_vds_$code = $&steer_p_vds"
-  echo "steer_n_vds_$code = $&steer_n_vds"
-  echo "mirror_vds_$code = $&mirror_vds"
-  echo "om_vsd_$code = $&om_vsd"
+  echo "omin1_$code = $&omin1"
 end
+echo "margin_min_v = $&lowest"
+echo "lowest margin at $where"
 let vbp = v(xdut.vbp)
 let vbpc = v(xdut.vbpc)
-let vbpcl = v(xdut.vbpcl)
 let vbnc = v(xdut.vbnc)
 let vbn = v(xdut.vbn)
 echo "vbp = $&vbp"
 echo "vbpc = $&vbpc"
-echo "vbpcl = $&vbpcl"
 echo "vbnc = $&vbnc"
 echo "vbn = $&vbn"
 .endc
