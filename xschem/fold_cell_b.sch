@@ -28,7 +28,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 400 0 0 {name=CC W=20 L=20 MF=1 model=cap_
 C {devices/lab_pin.sym} 400 370 0 1 {name=l9 sig_type=std_logic lab=VS}
 C {devices/lab_pin.sym} 400 430 0 1 {name=l10 sig_type=std_logic lab=VSS}
 T {0.8 pF, dominant pole on VS at any output level} 380 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 400 0 0 {name=MSP L=1 W=30 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 400 0 0 {name=MSP L=1 W=60 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 370 0 1 {name=l11 sig_type=std_logic lab=VC}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l12 sig_type=std_logic lab=VS}
 C {devices/lab_pin.sym} 620 430 0 1 {name=l13 sig_type=std_logic lab=OUT}
@@ -45,13 +45,13 @@ C {devices/lab_pin.sym} 1020 370 0 1 {name=l19 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l20 sig_type=std_logic lab=VS}
 C {devices/lab_pin.sym} 1020 430 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 400 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {copy of MN at 1.5 times its current, flips where the steering currents balance at ff_hot} 980 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MP2 L=4 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {copy of MN at 1.75 times its current, flips where the steering currents balance at ff_hot} 980 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MP2 L=4 W=3.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 370 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l24 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1220 430 0 1 {name=l25 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 1220 400 0 1 {name=l26 sig_type=std_logic lab=VDD}
-T {1.5 uA, 3/5 of a VBP unit} 1180 445 0 0 0.2 0.2 {}
+T {1.75 uA, 0.7 of a VBP unit} 1180 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=MNI L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 370 0 1 {name=l27 sig_type=std_logic lab=VO}
 C {devices/lab_pin.sym} 1380 400 0 0 {name=l28 sig_type=std_logic lab=VB}
