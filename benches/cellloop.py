@@ -62,7 +62,7 @@ def differences():
     return values
 
 
-# up: twice the input is below the trip and the steering pmos conducts; down: the nmos conducts.
+# up: the input sits below the trip and the steering pmos conducts; down: the nmos conducts.
 # the input cannot go negative, so the largest up point stops at zero input
 def points(trip):
     if not trip > 0:

@@ -121,37 +121,37 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 800 0 0 {name=CZ3 W=32 L=32 MF=1 model=cap
 C {devices/lab_pin.sym} 200 770 0 1 {name=l68 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 200 830 0 1 {name=l69 sig_type=std_logic lab=Z}
 T {matches CZ1} 180 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=MQ L=1 W=40 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=MQ L=1 W=120 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 770 0 1 {name=l70 sig_type=std_logic lab=P2}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l71 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 420 830 0 1 {name=l72 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 420 800 0 1 {name=l73 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 800 0 1 {name=l73 sig_type=std_logic lab=P2}
 T {output cascode, low Vt for headroom under OMIN} 380 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 800 0 0 {name=MQR L=1 W=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 800 0 0 {name=MQR L=1 W=30 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 770 0 1 {name=l74 sig_type=std_logic lab=OMIN}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l75 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 620 830 0 1 {name=l76 sig_type=std_logic lab=VCAS}
-C {devices/lab_pin.sym} 620 800 0 1 {name=l77 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 800 0 1 {name=l77 sig_type=std_logic lab=OMIN}
 T {carries the standing current at MQ density of 4 uA, puts P2 near OMIN} 580 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MKD L=20 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MKD L=20 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 770 0 1 {name=l78 sig_type=std_logic lab=KD}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l79 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 820 830 0 1 {name=l80 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 800 0 1 {name=l81 sig_type=std_logic lab=VSS}
-T {0.5 uA at VBN density, longest in the kit} 780 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=MKDC L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {1 uA standing current at VBN density, longest L in the kit} 780 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=MKDC L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 770 0 1 {name=l82 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 980 800 0 0 {name=l83 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 1020 830 0 1 {name=l84 sig_type=std_logic lab=KD}
 C {devices/lab_pin.sym} 1020 800 0 1 {name=l85 sig_type=std_logic lab=VSS}
 T {cascode at unit density} 980 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MKO L=20 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MKO L=20 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 770 0 1 {name=l86 sig_type=std_logic lab=KO}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l87 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1220 830 0 1 {name=l88 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 800 0 1 {name=l89 sig_type=std_logic lab=VSS}
 T {matches MKD} 1180 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 800 0 0 {name=MKOC L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 800 0 0 {name=MKOC L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 770 0 1 {name=l90 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1380 800 0 0 {name=l91 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 1420 830 0 1 {name=l92 sig_type=std_logic lab=KO}

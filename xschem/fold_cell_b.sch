@@ -68,25 +68,25 @@ C {sky130_fd_pr/diode.sym} 0 600 0 0 {name=DW model=model__parasitic__diode_ps2d
 C {devices/lab_pin.sym} 0 630 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 0 570 0 1 {name=l36 sig_type=std_logic lab=VC}
 T {pocket to substrate, about 55 fF} -20 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MD1 L=4 W=44 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MD1 L=8 W=44 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 570 0 1 {name=l37 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l38 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 220 630 0 1 {name=l39 sig_type=std_logic lab=OMIN}
 C {devices/lab_pin.sym} 220 600 0 1 {name=l40 sig_type=std_logic lab=VDD}
-T {two of a side, 350 um2 a side for cell 2} 180 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MD2 L=4 W=44 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {two of a side, 700 um2 a side, L=8 for drain margin at ff_hot} 180 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MD2 L=8 W=44 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l41 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l42 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l43 sig_type=std_logic lab=OMIN}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l44 sig_type=std_logic lab=VDD}
 T {matches MD1} 380 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MO1 L=4 W=44 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MO1 L=8 W=44 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 570 0 1 {name=l45 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l46 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 620 630 0 1 {name=l47 sig_type=std_logic lab=P2}
 C {devices/lab_pin.sym} 620 600 0 1 {name=l48 sig_type=std_logic lab=VDD}
 T {output side, matches MD1} 580 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MO2 L=4 W=44 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MO2 L=8 W=44 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l50 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l51 sig_type=std_logic lab=P2}
@@ -117,24 +117,24 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=CZ2 W=32 L=32 MF=1 model=cap_m
 C {devices/lab_pin.sym} 0 770 0 1 {name=l66 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 0 830 0 1 {name=l67 sig_type=std_logic lab=Z}
 T {matches CZ1} -20 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 800 0 0 {name=MQ L=1 W=40 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 800 0 0 {name=MQ L=1 W=120 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 770 0 1 {name=l68 sig_type=std_logic lab=P2}
 C {devices/lab_pin.sym} 180 800 0 0 {name=l69 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 220 830 0 1 {name=l70 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 220 800 0 1 {name=l71 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 220 800 0 1 {name=l71 sig_type=std_logic lab=P2}
 T {output cascode, low Vt for headroom under OMIN} 180 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=MQR L=1 W=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=MQR L=1 W=15 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 770 0 1 {name=l72 sig_type=std_logic lab=OMIN}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l73 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 420 830 0 1 {name=l74 sig_type=std_logic lab=VCAS}
-C {devices/lab_pin.sym} 420 800 0 1 {name=l75 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 800 0 1 {name=l75 sig_type=std_logic lab=OMIN}
 T {carries the standing current at MQ density of 4 uA, puts P2 near OMIN} 380 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MKD L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 770 0 1 {name=l76 sig_type=std_logic lab=KD}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l77 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 620 830 0 1 {name=l78 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 800 0 1 {name=l79 sig_type=std_logic lab=VSS}
-T {0.5 uA at VBN density} 580 845 0 0 0.2 0.2 {}
+T {0.5 uA standing current at VBN density} 580 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MKDC L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 770 0 1 {name=l80 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l81 sig_type=std_logic lab=VBNC}
