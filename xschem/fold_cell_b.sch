@@ -92,18 +92,18 @@ C {devices/lab_pin.sym} 780 600 0 0 {name=l50 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l51 sig_type=std_logic lab=P2}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l52 sig_type=std_logic lab=VDD}
 T {matches MD1} 780 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MF L=2 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MF L=2 W=7.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 570 0 1 {name=l53 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l54 sig_type=std_logic lab=OMIN}
 C {devices/lab_pin.sym} 1020 630 0 1 {name=l55 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1020 600 0 1 {name=l56 sig_type=std_logic lab=G}
-T {10 uA, fast against 4.3 pF of mirror gates, drop near 0.78 V at ss_cold} 980 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MFS L=4 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {15 uA, fast against 8.6 pF of mirror gates, drop near 0.78 V at ss_cold} 980 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MFS L=4 W=30 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l57 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l58 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1220 630 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {4 VBN units, no cascode because the gate line sits near 0.4 V at ss_cold} 1180 645 0 0 0.2 0.2 {}
+T {6 VBN units, no cascode because the gate line sits near 0.4 V at ss_cold} 1180 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1400 600 0 0 {name=RZ L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 570 0 1 {name=l61 sig_type=std_logic lab=OMIN}
 C {devices/lab_pin.sym} 1400 630 0 1 {name=l62 sig_type=std_logic lab=Z}
