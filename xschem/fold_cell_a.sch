@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 1020 570 0 1 {name=l53 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l54 sig_type=std_logic lab=OMIN}
 C {devices/lab_pin.sym} 1020 630 0 1 {name=l55 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1020 600 0 1 {name=l56 sig_type=std_logic lab=G}
-T {30 uA, fast against 17 pF of mirror gates, drop near 0.78 V at ss_cold} 980 645 0 0 0.2 0.2 {}
+T {own p-well on G, 30 uA against 17 pF of mirror gates, drop near 0.78 V at ss_cold} 980 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MFS L=4 W=60 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l57 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l58 sig_type=std_logic lab=VBN}
