@@ -4,8 +4,10 @@ NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 BENCHES := func ripple step ramp power loop cellloop op dcsweep supplysweep
 CONFIG := signoff/inufold.toml
 PYTHON ?= python3
+CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives
+CROSSING_BENCHES := loop cellloop startup func
 
-.PHONY: all netlists test clean $(BENCHES)
+.PHONY: all netlists test crossings clean $(BENCHES)
 
 all: netlists
 	signoff sim $(CONFIG) func --corner tt
@@ -21,6 +23,10 @@ build/xschem/%.spice: xschem/%.sch
 
 $(BENCHES): netlists
 	signoff sim $(CONFIG) $@ --corner $(or $(CORNER),tt)
+
+# shortest bench of each block at the crossings of the ranges, run by hand
+crossings: netlists
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(or $(JOBS),4)
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

@@ -107,11 +107,11 @@ csource iref 0 1p
 xbias iref vbn vbnc vbp vbpc vbpcl vdd 0 bias_bank
 ipd vdd in dc 0
 cpd in 0 1p
-xmirror in vc vbnc 0 gain_mirror_a
+xmirror in vc vbnc vbp vbpc vdd 0 gain_mirror_a
 xleg vc vbp vbpc vdd ref_leg
 xbit vo bit vdd 0 restorer
 cbit bit 0 20f
-xnext out next vbnc 0 gain_mirror_a
+xnext out next vbnc vbp vbpc vdd 0 gain_mirror_a
 vnext next 0 0.95
 """
 

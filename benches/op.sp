@@ -22,25 +22,25 @@ foreach code 0 1 127 128 254 255
   echo "omin1_$code = $&omin1"
 
   * cell 1
-  let margin = abs(@m.xdut.xref1.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref1.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xref1.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref1.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
   echo "margin_c1_ref_unit_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 1, ref_unit, code $code"
   end
-  let margin = abs(@m.xdut.xref1.xmpc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref1.xmpc.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xref1.xmpc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xref1.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   echo "margin_c1_ref_cascode_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 1, ref_cascode, code $code"
   end
-  let margin = @m.xdut.xmirror1.xm2a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror1.xm2a.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = @m.xdut.xmirror1.xm2t.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror1.xm2t.msky130_fd_pr__nfet_01v8[vdsat]
   echo "margin_c1_mirror_out_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 1, mirror_out, code $code"
   end
-  let margin = @m.xdut.xmirror1.xmc2a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror1.xmc2a.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = @m.xdut.xmirror1.xmc2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror1.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
   echo "margin_c1_mirror_cascode_$code = $&margin"
   if margin < lowest
     let lowest = margin
@@ -102,25 +102,25 @@ foreach code 0 1 127 128 254 255
   end
 
   * cell 2
-  let margin = abs(@m.xdut.xref2.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref2.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xref2.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref2.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
   echo "margin_c2_ref_unit_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 2, ref_unit, code $code"
   end
-  let margin = abs(@m.xdut.xref2.xmpc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref2.xmpc.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xref2.xmpc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xref2.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   echo "margin_c2_ref_cascode_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 2, ref_cascode, code $code"
   end
-  let margin = @m.xdut.xmirror2.xm2a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror2.xm2a.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = @m.xdut.xmirror2.xm2t.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror2.xm2t.msky130_fd_pr__nfet_01v8[vdsat]
   echo "margin_c2_mirror_out_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 2, mirror_out, code $code"
   end
-  let margin = @m.xdut.xmirror2.xmc2a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror2.xmc2a.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = @m.xdut.xmirror2.xmc2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror2.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
   echo "margin_c2_mirror_cascode_$code = $&margin"
   if margin < lowest
     let lowest = margin
@@ -168,7 +168,7 @@ foreach code 0 1 127 128 254 255
     let lowest = margin
     set where = "cell 2, standing_sink, code $code"
   end
-  let margin = @m.xdut.xcell2.xmkoc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcell2.xmkoc.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = @m.xdut.xcell2.xmko.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcell2.xmko.msky130_fd_pr__nfet_01v8[vdsat]
   echo "margin_c2_standing_out_$code = $&margin"
   if margin < lowest
     let lowest = margin
@@ -182,25 +182,25 @@ foreach code 0 1 127 128 254 255
   end
 
   * cell 3
-  let margin = abs(@m.xdut.xref3.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref3.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xref3.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref3.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
   echo "margin_c3_ref_unit_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 3, ref_unit, code $code"
   end
-  let margin = abs(@m.xdut.xref3.xmpc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref3.xmpc.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xref3.xmpc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xref3.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   echo "margin_c3_ref_cascode_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 3, ref_cascode, code $code"
   end
-  let margin = @m.xdut.xmirror3.xm2a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror3.xm2a.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = @m.xdut.xmirror3.xm2t.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror3.xm2t.msky130_fd_pr__nfet_01v8[vdsat]
   echo "margin_c3_mirror_out_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 3, mirror_out, code $code"
   end
-  let margin = @m.xdut.xmirror3.xmc2a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror3.xmc2a.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = @m.xdut.xmirror3.xmc2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror3.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
   echo "margin_c3_mirror_cascode_$code = $&margin"
   if margin < lowest
     let lowest = margin
@@ -248,7 +248,7 @@ foreach code 0 1 127 128 254 255
     let lowest = margin
     set where = "cell 3, standing_sink, code $code"
   end
-  let margin = @m.xdut.xcell3.xmkoc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcell3.xmkoc.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = @m.xdut.xcell3.xmko.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcell3.xmko.msky130_fd_pr__nfet_01v8[vdsat]
   echo "margin_c3_standing_out_$code = $&margin"
   if margin < lowest
     let lowest = margin
@@ -262,25 +262,25 @@ foreach code 0 1 127 128 254 255
   end
 
   * cell 4
-  let margin = abs(@m.xdut.xref4.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref4.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xref4.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref4.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
   echo "margin_c4_ref_unit_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 4, ref_unit, code $code"
   end
-  let margin = abs(@m.xdut.xref4.xmpc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref4.xmpc.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xref4.xmpc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xref4.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   echo "margin_c4_ref_cascode_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 4, ref_cascode, code $code"
   end
-  let margin = @m.xdut.xmirror4.xm2a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror4.xm2a.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = @m.xdut.xmirror4.xm2t.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror4.xm2t.msky130_fd_pr__nfet_01v8[vdsat]
   echo "margin_c4_mirror_out_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 4, mirror_out, code $code"
   end
-  let margin = @m.xdut.xmirror4.xmc2a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror4.xmc2a.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = @m.xdut.xmirror4.xmc2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror4.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
   echo "margin_c4_mirror_cascode_$code = $&margin"
   if margin < lowest
     let lowest = margin
@@ -328,7 +328,7 @@ foreach code 0 1 127 128 254 255
     let lowest = margin
     set where = "cell 4, standing_sink, code $code"
   end
-  let margin = @m.xdut.xcell4.xmkoc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcell4.xmkoc.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = @m.xdut.xcell4.xmko.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcell4.xmko.msky130_fd_pr__nfet_01v8[vdsat]
   echo "margin_c4_standing_out_$code = $&margin"
   if margin < lowest
     let lowest = margin
@@ -342,25 +342,25 @@ foreach code 0 1 127 128 254 255
   end
 
   * cell 5
-  let margin = abs(@m.xdut.xref5.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref5.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xref5.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref5.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
   echo "margin_c5_ref_unit_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 5, ref_unit, code $code"
   end
-  let margin = abs(@m.xdut.xref5.xmpc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref5.xmpc.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xref5.xmpc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xref5.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   echo "margin_c5_ref_cascode_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 5, ref_cascode, code $code"
   end
-  let margin = @m.xdut.xmirror5.xm2a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror5.xm2a.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = @m.xdut.xmirror5.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror5.xm2.msky130_fd_pr__nfet_01v8[vdsat]
   echo "margin_c5_mirror_out_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 5, mirror_out, code $code"
   end
-  let margin = @m.xdut.xmirror5.xmc2a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror5.xmc2a.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = @m.xdut.xmirror5.xmc2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror5.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
   echo "margin_c5_mirror_cascode_$code = $&margin"
   if margin < lowest
     let lowest = margin
@@ -408,7 +408,7 @@ foreach code 0 1 127 128 254 255
     let lowest = margin
     set where = "cell 5, standing_sink, code $code"
   end
-  let margin = @m.xdut.xcell5.xmkoc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcell5.xmkoc.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = @m.xdut.xcell5.xmko.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcell5.xmko.msky130_fd_pr__nfet_01v8[vdsat]
   echo "margin_c5_standing_out_$code = $&margin"
   if margin < lowest
     let lowest = margin
@@ -422,25 +422,25 @@ foreach code 0 1 127 128 254 255
   end
 
   * cell 6
-  let margin = abs(@m.xdut.xref6.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref6.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xref6.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref6.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
   echo "margin_c6_ref_unit_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 6, ref_unit, code $code"
   end
-  let margin = abs(@m.xdut.xref6.xmpc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref6.xmpc.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xref6.xmpc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xref6.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   echo "margin_c6_ref_cascode_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 6, ref_cascode, code $code"
   end
-  let margin = @m.xdut.xmirror6.xm2a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror6.xm2a.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = @m.xdut.xmirror6.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror6.xm2.msky130_fd_pr__nfet_01v8[vdsat]
   echo "margin_c6_mirror_out_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 6, mirror_out, code $code"
   end
-  let margin = @m.xdut.xmirror6.xmc2a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror6.xmc2a.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = @m.xdut.xmirror6.xmc2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror6.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
   echo "margin_c6_mirror_cascode_$code = $&margin"
   if margin < lowest
     let lowest = margin
@@ -488,7 +488,7 @@ foreach code 0 1 127 128 254 255
     let lowest = margin
     set where = "cell 6, standing_sink, code $code"
   end
-  let margin = @m.xdut.xcell6.xmkoc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcell6.xmkoc.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = @m.xdut.xcell6.xmko.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcell6.xmko.msky130_fd_pr__nfet_01v8[vdsat]
   echo "margin_c6_standing_out_$code = $&margin"
   if margin < lowest
     let lowest = margin
@@ -502,25 +502,25 @@ foreach code 0 1 127 128 254 255
   end
 
   * cell 7
-  let margin = abs(@m.xdut.xref7.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref7.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xref7.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref7.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
   echo "margin_c7_ref_unit_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 7, ref_unit, code $code"
   end
-  let margin = abs(@m.xdut.xref7.xmpc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref7.xmpc.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xref7.xmpc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xref7.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   echo "margin_c7_ref_cascode_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 7, ref_cascode, code $code"
   end
-  let margin = @m.xdut.xmirror7.xm2a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror7.xm2a.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = @m.xdut.xmirror7.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror7.xm2.msky130_fd_pr__nfet_01v8[vdsat]
   echo "margin_c7_mirror_out_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 7, mirror_out, code $code"
   end
-  let margin = @m.xdut.xmirror7.xmc2a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror7.xmc2a.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = @m.xdut.xmirror7.xmc2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror7.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
   echo "margin_c7_mirror_cascode_$code = $&margin"
   if margin < lowest
     let lowest = margin
@@ -568,7 +568,7 @@ foreach code 0 1 127 128 254 255
     let lowest = margin
     set where = "cell 7, standing_sink, code $code"
   end
-  let margin = @m.xdut.xcell7.xmkoc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcell7.xmkoc.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = @m.xdut.xcell7.xmko.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcell7.xmko.msky130_fd_pr__nfet_01v8[vdsat]
   echo "margin_c7_standing_out_$code = $&margin"
   if margin < lowest
     let lowest = margin
@@ -582,25 +582,25 @@ foreach code 0 1 127 128 254 255
   end
 
   * cell 8
-  let margin = abs(@m.xdut.xref8.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref8.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xref8.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref8.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
   echo "margin_c8_ref_unit_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 8, ref_unit, code $code"
   end
-  let margin = abs(@m.xdut.xref8.xmpc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref8.xmpc.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xref8.xmpc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xref8.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   echo "margin_c8_ref_cascode_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 8, ref_cascode, code $code"
   end
-  let margin = @m.xdut.xmirror8.xm2a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror8.xm2a.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = @m.xdut.xmirror8.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror8.xm2.msky130_fd_pr__nfet_01v8[vdsat]
   echo "margin_c8_mirror_out_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 8, mirror_out, code $code"
   end
-  let margin = @m.xdut.xmirror8.xmc2a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror8.xmc2a.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = @m.xdut.xmirror8.xmc2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror8.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
   echo "margin_c8_mirror_cascode_$code = $&margin"
   if margin < lowest
     let lowest = margin
@@ -648,7 +648,7 @@ foreach code 0 1 127 128 254 255
     let lowest = margin
     set where = "cell 8, standing_sink, code $code"
   end
-  let margin = @m.xdut.xcell8.xmkoc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcell8.xmkoc.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = @m.xdut.xcell8.xmko.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcell8.xmko.msky130_fd_pr__nfet_01v8[vdsat]
   echo "margin_c8_standing_out_$code = $&margin"
   if margin < lowest
     let lowest = margin

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
-requirements and the plan. A second reading of the plan and the specification added cases 10 to 12.
+requirements and the plan. A second reading of the plan and the specification added cases R1 to R3.
 Each finding below held for the plan and changed it. No requirement or limit was eased.
 
 .. list-table::
@@ -74,7 +74,7 @@ Each finding below held for the plan and changed it. No requirement or limit was
      - A two-bit valid register cleared by reset keeps ``stable`` low during reset and two clocks
        after it.
      - capture logic, not built yet (listed in signoff/pending)
-   * - 10
+   * - R1
      - Cell 1's output mirror cannot both match and settle. With a standing current the 6 us turn-on
        budget limits it to about 127 pF at ff_hot, while at ss_cold the diode has only 0.12 V of
        overdrive, so 3 sigma of 128 h1 is 0.97 LSB.
@@ -82,13 +82,13 @@ Each finding below held for the plan and changed it. No requirement or limit was
      - Not fixed yet. The mirror runs without a standing current at L=4, and its matching is open with
        the mismatch rows. A level-shifted or standing-current mirror is the planned fix.
      - dc bench (missing_codes_mismatch), step bench at codes 129 and 160; listed in signoff/pending
-   * - 11
+   * - R2
      - A standard PMOS inverter load is about 0.3 V below threshold at ss_cold, so the comparator
        output could not rise within the step time.
      - major
      - The current-source load on VBP is used from the start (the same change as finding 3).
      - step bench at ss_cold; cellloop at ss_cold
-   * - 12
+   * - R3
      - Three test currents can miss the buffer loop's lowest margin where the IIN pole meets the
        amplifier pole, about 37 degrees at 140 nA in a worked case.
      - major

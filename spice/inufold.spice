@@ -51,6 +51,6 @@ xref8 VC8 VBP VBPC VDD ref_leg
 xcell8 VC8 IN9 VO8 VBP VBN VBNC VDD VSS fold_cell_b
 xbit8 VO8 D0 VDD VSS restorer
 
-* dummy input stage after cell 8
-xdummy IN9 IN9 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
+* dummy input after cell 8, the input device of a grade c mirror
+xdummy IN9 IN9 VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0
 .ends

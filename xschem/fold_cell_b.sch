@@ -142,17 +142,11 @@ C {devices/lab_pin.sym} 820 830 0 1 {name=l82 sig_type=std_logic lab=KD}
 C {devices/lab_pin.sym} 820 800 0 1 {name=l83 sig_type=std_logic lab=VSS}
 T {cascode at unit density} 780 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=MKO L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 770 0 1 {name=l84 sig_type=std_logic lab=KO}
+C {devices/lab_pin.sym} 1020 770 0 1 {name=l84 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 980 800 0 0 {name=l85 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1020 830 0 1 {name=l86 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 800 0 1 {name=l87 sig_type=std_logic lab=VSS}
-T {matches MKD} 980 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MKOC L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 770 0 1 {name=l88 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1180 800 0 0 {name=l89 sig_type=std_logic lab=VBNC}
-C {devices/lab_pin.sym} 1220 830 0 1 {name=l90 sig_type=std_logic lab=KO}
-C {devices/lab_pin.sym} 1220 800 0 1 {name=l91 sig_type=std_logic lab=VSS}
-T {matches MKDC} 1180 845 0 0 0.2 0.2 {}
+T {matches MKD, uncascoded because a grade c input sits near 0.3 V at ff_hot} 980 845 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1400 800 0 0 {name=CW1 m=1 value=10f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 1400 770 0 1 {name=l92 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1400 830 0 1 {name=l93 sig_type=std_logic lab=VSS}
