@@ -1,4 +1,4 @@
-* step: from zero to each code centre, judged against the operating-point word
+* step: from zero to each code centre
 .include spice/inufold.spice
 .include benches/fixture.spice
 
@@ -17,15 +17,10 @@ set wr_vecnames
 echo "" > step_points.txt
 foreach code 32 64 96 127 128 129 160 224
   let level = ($code + 0.5) * 39.0625e-9
-  alter ipd dc = level
-  op
-  let half = v(vdd) / 2
-  let word = (v(d7) gt half)*128 + (v(d6) gt half)*64 + (v(d5) gt half)*32 + (v(d4) gt half)*16 + (v(d3) gt half)*8 + (v(d2) gt half)*4 + (v(d1) gt half)*2 + (v(d0) gt half)
-  echo "$code 1e-6 $&word" >> step_points.txt
-  alter ipd dc = 0
   alter @ipd[pulse] = [ 0 $&level 1u 10n 10n 100u 200u ]
   tran 10n 26u
   wrdata step_{$code}.dat v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd)
+  echo "$code 1e-6" >> step_points.txt
   destroy all
 end
 .endc

@@ -284,6 +284,11 @@ def toggles(time, bits, supply, start, end):
     return int(np.unpackbits(sequence[1:] ^ sequence[:-1]).sum())
 
 
+def final_word(time, bits, supply):
+    _, _, words = _record(time, bits, supply)
+    return int(words[-1])
+
+
 def settle_time(time, bits, supply, step, target):
     time, levels, words = _record(time, bits, supply)
     if not time[0] <= step <= time[-1]:
@@ -326,6 +331,39 @@ def multi_bit_changes(time, bits, supply, window=EDGE_WINDOW):
     distinct, _ = _distinct(words)
     jumps = int(np.count_nonzero(np.abs(np.diff(index_from_word(distinct))) > 1))
     return int(simultaneous), jumps
+
+
+def single_bit_steps(time, bits, supply):
+    _, _, words = _record(time, bits, supply)
+    distinct, _ = _distinct(words)
+    return int(np.count_nonzero(np.abs(np.diff(index_from_word(distinct))) == 1))
+
+
+def last_departure(time, values, instant, tolerance):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise DataError("settling needs matching time and value arrays of two points or more")
+    if np.any(np.diff(time) < 0):
+        raise DataError("time axis goes backwards")
+    if not time[0] < instant <= time[-1]:
+        raise DataError(f"instant {instant:g} s outside record {time[0]:g} to {time[-1]:g} s")
+    if not tolerance > 0:
+        raise DataError(f"tolerance {tolerance:g} is not positive")
+
+    final = np.interp(instant, time, values)
+    before = time < instant
+    time = np.append(time[before], instant)
+    values = np.append(values[before], final)
+    away = np.flatnonzero(np.abs(values - final) > tolerance)
+    if away.size == 0:
+        return float(time[0])
+
+    # the line enters the band between the last point outside it and the next one
+    point = int(away[-1])
+    edge = final + math.copysign(tolerance, values[point] - final)
+    share = (values[point] - edge) / (values[point] - values[point + 1])
+    return float(time[point] + (time[point + 1] - time[point]) * share)
 
 
 def code_errors(words_by_code):

@@ -8,7 +8,12 @@ import numpy as np
 from inufold import measure
 from inufold.measure import BITS, CODE_CENTRES, DataError
 
-SUPPLIES = ("1v62", "1v80", "1v98")
+SUPPLIES = ("1.62", "1.80", "1.98")
+RAMP_STEPS = 64
+STARTUP_RUNS = {0: "present", 20: "late"}
+STARTUP_CODES = (128, 32)
+BIAS_LINES = ("bias_vbn", "bias_vbnc", "bias_vbp", "bias_vbpc", "bias_vbpcl")
+BIAS_TOLERANCE = 1e-3
 
 
 def read_points(path, kinds):
@@ -70,11 +75,7 @@ def transient(path, supply="vdd"):
 
 def sweep(path):
     columns = measure.read_wrdata(path)
-    # ngspice writes the dc scale as i-sweep, which stands in where no iin column was written
-    name = "iin" if "iin" in columns else next(iter(columns))
-    if name != "iin" and not name.endswith("-sweep"):
-        raise DataError(f"{path}: no column iin and no sweep scale")
-    current, *levels, vdd = measure.select(columns, (name, *BITS, "vdd"), path)
+    current, *levels, vdd = measure.select(columns, ("input_current", *BITS, "vdd"), path)
     indices = measure.index_from_word(measure.words_from_bits(levels, vdd))
     return current, indices
 
@@ -113,10 +114,10 @@ def dc(folder):
 def supply(folder):
     edges = {}
     figures = []
-    for label in SUPPLIES:
-        current, indices = sweep(folder / f"dc_{label}.dat")
-        edges[label] = measure.transition_currents(current, indices)
-        figures.append((f"missing_codes_{label}", len(measure.missing_codes(indices))))
+    for level in SUPPLIES:
+        current, indices = sweep(folder / f"supply_{level}.dat")
+        edges[level] = measure.transition_currents(current, indices)
+        figures.append((f"missing_codes_{level.replace('.', 'v')}", len(measure.missing_codes(indices))))
     shift, worst_code = measure.code_centre_shift(edges)
     return [("shift_lsb", shift), ("shift_code", worst_code)] + figures
 
@@ -131,21 +132,59 @@ def ripple(folder):
 
 def step(folder):
     figures = []
-    for number, instant, target in per_code(folder / "step_points.txt", (code_or_word, seconds, code_or_word)):
+    wrong = []
+    for number, instant in per_code(folder / "step_points.txt", (code_or_word, seconds)):
         time, levels, vdd = transient(folder / f"step_{number}.dat")
-        settle = measure.settle_time(time, levels, vdd, instant, target)
-        figures.append((f"settle_{number}_us", settle * 1e6))
+        target = measure.ideal_word(number)
+        final = measure.final_word(time, levels, vdd)
+        if final != target:
+            wrong.append(f"code {number} ends on {final:#04x}, ideal {target:#04x}")
+            continue
+        figures.append((f"settle_{number}_us", measure.settle_time(time, levels, vdd, instant, target) * 1e6))
+    if wrong:
+        raise DataError(f"never settles to the ideal word: {'; '.join(wrong)}")
     return [("settle_us", max(value for _, value in figures))] + figures
 
 
 def ramp(folder):
     time, levels, vdd = transient(folder / "ramp.dat")
+    steps = measure.single_bit_steps(time, levels, vdd)
+    if steps < RAMP_STEPS:
+        raise DataError(f"ramp shows {steps} single-bit steps, fewer than its {RAMP_STEPS}")
     simultaneous, jumps = measure.multi_bit_changes(time, levels, vdd)
     return [
         ("multi_bit_changes", simultaneous + jumps),
         ("simultaneous_bits", simultaneous),
         ("code_jumps", jumps),
+        ("single_bit_steps", steps),
     ]
+
+
+def startup(folder):
+    points = read_points(folder / "startup_points.txt", (int, code_or_word, seconds, seconds))
+    found = sorted((delay, number) for delay, number, _, _ in points)
+    expected = sorted((delay, number) for delay in STARTUP_RUNS for number in STARTUP_CODES)
+    if found != expected:
+        raise DataError(f"{folder / 'startup_points.txt'}: runs and codes {found}, expected {expected}")
+
+    errors = 0
+    figures = []
+    for delay, name in STARTUP_RUNS.items():
+        path = folder / f"startup_{delay}.dat"
+        columns = measure.read_wrdata(path)
+        time, *levels, vdd = measure.select(columns, ("time", *BITS, "vdd"), path)
+        lines = measure.select(columns, BIAS_LINES, path)
+        reads = sorted((instant, number, arrival) for run, number, arrival, instant in points if run == delay)
+        for instant, number, _ in reads:
+            word = measure.word_at(time, levels, vdd, instant)
+            errors += word != measure.ideal_word(number)
+            figures.append((f"word_{name}_{number}", word))
+
+        # bias lines are judged up to the first read, before the input moves
+        first, _, arrival = reads[0]
+        settled = max(measure.last_departure(time, line, first, BIAS_TOLERANCE) for line in lines)
+        figures.append((f"bias_settle_{name}_us", (settled - arrival) * 1e6))
+    return [("code_errors", errors)] + figures
 
 
 def power(folder):
@@ -165,6 +204,7 @@ BENCHES = {
     "ripple": ripple,
     "step": step,
     "ramp": ramp,
+    "startup": startup,
     "power": power,
 }
 

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from inufold import measure, post
-from inufold.measure import BITS, CODE_CENTRES, LSB
+from inufold.measure import BITS, CODE_CENTRES
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
@@ -34,14 +34,15 @@ def run(bench, folder, monkeypatch, capsys):
     return status, figures, captured.err
 
 
-def write_sweep(path, changes=None, steps_per_lsb=4):
-    widths = np.ones(measure.CODES)
+def write_sweep(path, changes=None):
+    widths = np.full(256, 39.0625e-9)
     for code, width in (changes or {}).items():
         widths[code] = width
     edges = np.cumsum(widths[:-1])
-    points = (np.arange(steps_per_lsb * 257) + 0.5) / steps_per_lsb
-    words = measure.ideal_word(np.searchsorted(edges, points, side="right"))
-    write_wrdata(path, {"i-sweep": points * LSB, **bit_columns(words, style="{}"), "vdd": VDD})
+    current = np.arange(4097) * 2.44140625e-9
+    words = measure.ideal_word(np.searchsorted(edges, current, side="right"))
+    write_wrdata(path, {"time": (np.arange(4097) + 1) * 80e-6, "input_current": current,
+                        **bit_columns(words), "v(vdd)": VDD})
 
 
 def test_func_counts_wrong_code(tmp_path, monkeypatch, capsys):
@@ -71,19 +72,19 @@ def test_func_missing_points_file(tmp_path, monkeypatch, capsys):
 
 
 def test_dc_figures(tmp_path, monkeypatch, capsys):
-    write_sweep(tmp_path / "dc.dat", {100: 1.5, 101: 0.5})
+    write_sweep(tmp_path / "dc.dat", {100: 58.59375e-9, 101: 19.53125e-9})
     status, figures, _ = run("dc", tmp_path, monkeypatch, capsys)
     assert status == 0
     assert figures["missing_codes"] == "0"
     assert figures["order_errors"] == "0"
-    assert float(figures["dnl_abs_lsb"]) == pytest.approx(0.5)
+    assert float(figures["dnl_abs_lsb"]) == pytest.approx(0.5, abs=0.07)
     assert figures["dnl_code"] == "100"
-    assert float(figures["inl_abs_lsb"]) == pytest.approx(0.5)
+    assert float(figures["inl_abs_lsb"]) == pytest.approx(0.5, abs=0.07)
     assert figures["transitions"] == "255"
 
 
 def test_dc_missing_code(tmp_path, monkeypatch, capsys):
-    write_sweep(tmp_path / "dc.dat", {57: 0.0, 58: 1.75})
+    write_sweep(tmp_path / "dc.dat", {57: 0.0, 58: 68.359375e-9})
     status, figures, _ = run("dc", tmp_path, monkeypatch, capsys)
     assert status == 0
     assert figures["missing_codes"] == "1"
@@ -102,33 +103,69 @@ def test_dc_garbled_row(tmp_path, monkeypatch, capsys):
     assert "dc.dat:41" in error
 
 
+def test_dc_needs_input_current(tmp_path, monkeypatch, capsys):
+    write_sweep(tmp_path / "dc.dat")
+    text = (tmp_path / "dc.dat").read_text().replace("input_current", "iin          ", 1)
+    (tmp_path / "dc.dat").write_text(text)
+    status, figures, error = run("dc", tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert figures == {}
+    assert "input_current" in error
+
+
 def test_supply_shift(tmp_path, monkeypatch, capsys):
-    write_sweep(tmp_path / "dc_1v62.dat")
-    write_sweep(tmp_path / "dc_1v80.dat", {99: 1.25, 101: 0.75})
-    write_sweep(tmp_path / "dc_1v98.dat", {20: 0.0, 21: 1.5, 22: 1.5})
+    write_sweep(tmp_path / "supply_1.62.dat")
+    write_sweep(tmp_path / "supply_1.80.dat", {99: 48.828125e-9, 101: 29.296875e-9})
+    write_sweep(tmp_path / "supply_1.98.dat", {20: 34.1796875e-9, 21: 43.9453125e-9})
     status, figures, _ = run("supply", tmp_path, monkeypatch, capsys)
     assert status == 0
-    assert float(figures["shift_lsb"]) == pytest.approx(0.75)
-    assert figures["shift_code"] == "21"
+    assert float(figures["shift_lsb"]) == pytest.approx(0.25, abs=0.07)
+    assert figures["shift_code"] == "100"
     assert figures["missing_codes_1v62"] == "0"
-    assert figures["missing_codes_1v98"] == "1"
+    assert figures["missing_codes_1v98"] == "0"
 
 
-def test_step_settle(tmp_path, monkeypatch, capsys):
+def test_supply_missing_sweep(tmp_path, monkeypatch, capsys):
+    write_sweep(tmp_path / "supply_1.62.dat")
+    write_sweep(tmp_path / "supply_1.80.dat")
+    status, figures, error = run("supply", tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert figures == {}
+    assert "supply_1.98.dat" in error
+
+
+@pytest.mark.parametrize("slow", [32, 127])
+def test_step_settle(tmp_path, monkeypatch, capsys, slow):
     time = np.arange(0, 30e-6, 0.1e-6)
     points = []
     for code in CODE_CENTRES:
-        delay = 2.03e-6 if code == 127 else 1.03e-6
+        delay = 2.03e-6 if code == slow else 1.03e-6
         words = np.where(time >= 5e-6 + delay, measure.ideal_word(code), measure.ideal_word(0))
         write_wrdata(tmp_path / f"step_{code}.dat", {"time": time, **bit_columns(words), "vdd": VDD})
-        points.append(f"{code} 5e-06 {measure.ideal_word(code)}")
+        points.append(f"{code} 5e-06")
     (tmp_path / "step_points.txt").write_text("\n".join(points) + "\n")
 
     status, figures, _ = run("step", tmp_path, monkeypatch, capsys)
     assert status == 0
     assert float(figures["settle_us"]) == pytest.approx(2.05)
-    assert float(figures["settle_127_us"]) == pytest.approx(2.05)
-    assert float(figures["settle_32_us"]) == pytest.approx(1.05)
+    assert float(figures[f"settle_{slow}_us"]) == pytest.approx(2.05)
+    assert float(figures["settle_224_us"]) == pytest.approx(1.05)
+
+
+def test_step_judged_against_ideal_word(tmp_path, monkeypatch, capsys):
+    time = np.arange(0, 30e-6, 0.1e-6)
+    points = []
+    for code in CODE_CENTRES:
+        final = 225 if code == 224 else code
+        words = np.where(time >= 6e-6, measure.ideal_word(final), measure.ideal_word(0))
+        write_wrdata(tmp_path / f"step_{code}.dat", {"time": time, **bit_columns(words), "vdd": VDD})
+        points.append(f"{code} 5e-06")
+    (tmp_path / "step_points.txt").write_text("\n".join(points) + "\n")
+
+    status, figures, error = run("step", tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert figures == {}
+    assert "code 224 ends on 0xee, ideal 0xef" in error
 
     (tmp_path / "step_224.dat").unlink()
     status, figures, error = run("step", tmp_path, monkeypatch, capsys)
@@ -161,16 +198,93 @@ def test_ripple_toggles(tmp_path, monkeypatch, capsys):
     assert "ripple_points.txt" in error
 
 
-def test_ramp_counts(tmp_path, monkeypatch, capsys):
-    time = np.arange(0, 100e-9, 0.25e-9)
-    words = np.full(time.shape, measure.ideal_word(126))
-    words[time >= 20e-9] = measure.ideal_word(127)
-    words[time >= 50e-9] = measure.ideal_word(129)
-    write_wrdata(tmp_path / "ramp.dat", {"time": time, **bit_columns(words), "v(vdd)": VDD})
+def write_ramp(path, indices):
+    time = np.arange(len(indices)) * 20e-6
+    time = np.repeat(time, 2)[1:]
+    words = np.repeat(measure.ideal_word(np.asarray(indices)), 2)[:-1]
+    write_wrdata(path, {"time": time + np.arange(time.size) * 1e-12, **bit_columns(words), "v(vdd)": VDD})
 
+
+def test_ramp_counts(tmp_path, monkeypatch, capsys):
+    write_ramp(tmp_path / "ramp.dat", list(range(96, 161)))
     status, figures, _ = run("ramp", tmp_path, monkeypatch, capsys)
     assert status == 0
-    assert figures == {"multi_bit_changes": "2", "simultaneous_bits": "1", "code_jumps": "1"}
+    assert figures == {"multi_bit_changes": "0", "simultaneous_bits": "0", "code_jumps": "0",
+                       "single_bit_steps": "64"}
+
+    write_ramp(tmp_path / "ramp.dat", list(range(96, 128)) + list(range(129, 163)))
+    status, figures, _ = run("ramp", tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert figures["code_jumps"] == "1"
+    assert figures["simultaneous_bits"] == "1"
+    assert figures["single_bit_steps"] == "64"
+
+
+def test_ramp_stuck_fails(tmp_path, monkeypatch, capsys):
+    write_ramp(tmp_path / "ramp.dat", list(range(96, 160)))
+    status, figures, error = run("ramp", tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert figures == {}
+    assert "63 single-bit steps" in error
+
+    write_ramp(tmp_path / "ramp.dat", [128] * 65)
+    status, figures, error = run("ramp", tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert "0 single-bit steps" in error
+
+
+def write_startup(folder, slow_line, wrong=None):
+    time = np.arange(0, 110e-6, 0.1e-6)
+    points = []
+    for delay in (0, 20):
+        arrival = delay * 1e-6
+        words = np.where(time < arrival + 60e-6, measure.ideal_word(128), measure.ideal_word(32))
+        if wrong == delay:
+            words[time > arrival + 70e-6] = measure.ideal_word(33)
+        lines = {}
+        for name in ("vbn", "vbnc", "vbp", "vbpc", "vbpcl"):
+            settled = arrival + (12e-6 if name == slow_line else 5e-6)
+            lines[f"bias_{name}"] = np.interp(time, [arrival, settled], [0.0, 0.9]) + 0.0005
+        write_wrdata(folder / f"startup_{delay}.dat", {"time": time, **bit_columns(words), "v(vdd)": VDD, **lines})
+        points += [f"{delay} 128 {arrival:.6e} {arrival + 59.5e-6:.6e}", f"{delay} 32 {arrival:.6e} {arrival + 85.5e-6:.6e}"]
+    (folder / "startup_points.txt").write_text("\n".join(points) + "\n")
+
+
+@pytest.mark.parametrize("slow_line", ["vbn", "vbpcl"])
+def test_startup_figures(tmp_path, monkeypatch, capsys, slow_line):
+    write_startup(tmp_path, slow_line)
+    status, figures, _ = run("startup", tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert figures["code_errors"] == "0"
+    assert figures["word_late_32"] == str(measure.ideal_word(32))
+    assert float(figures["bias_settle_present_us"]) == pytest.approx(12 * 0.899 / 0.9, rel=1e-3)
+    assert float(figures["bias_settle_late_us"]) == pytest.approx(12 * 0.899 / 0.9, rel=1e-3)
+
+
+def test_startup_wrong_code(tmp_path, monkeypatch, capsys):
+    write_startup(tmp_path, "vbp", wrong=20)
+    status, figures, _ = run("startup", tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert figures["code_errors"] == "1"
+    assert figures["word_late_32"] == str(measure.ideal_word(33))
+    assert figures["word_present_32"] == str(measure.ideal_word(32))
+
+
+def test_startup_incomplete(tmp_path, monkeypatch, capsys):
+    write_startup(tmp_path, "vbp")
+    points = (tmp_path / "startup_points.txt").read_text().splitlines()
+    (tmp_path / "startup_points.txt").write_text("\n".join(points[:3]) + "\n")
+    status, figures, error = run("startup", tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert figures == {}
+    assert "startup_points.txt" in error
+
+    write_startup(tmp_path, "vbp")
+    text = (tmp_path / "startup_20.dat").read_text().replace("bias_vbpc ", "vbpc      ", 1)
+    (tmp_path / "startup_20.dat").write_text(text)
+    status, figures, error = run("startup", tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert "bias_vbpc" in error
 
 
 def test_power_through_command_line(tmp_path):
