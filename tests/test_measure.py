@@ -4,9 +4,10 @@ import numpy as np
 import pytest
 
 from inufold import measure
-from inufold.measure import LSB, DataError
+from inufold.measure import DataError
 
-STEPS_PER_LSB = 16
+CODE_WIDTH = 39.0625e-9
+STEPS_PER_CODE = 16
 VDD = 1.8
 
 
@@ -18,9 +19,9 @@ def bits_of(words, vdd=VDD):
 def sweep_from_widths(widths):
     widths = np.asarray(widths, dtype=float)
     edges = np.cumsum(widths[:-1])
-    points = (np.arange(int(STEPS_PER_LSB * (edges[-1] + 2))) + 0.5) / STEPS_PER_LSB
+    points = (np.arange(int(STEPS_PER_CODE * (edges[-1] + 2))) + 0.5) / STEPS_PER_CODE
     indices = np.searchsorted(edges, points, side="right")
-    return points * LSB, indices
+    return points * CODE_WIDTH, indices
 
 
 def widths(changes=None):
@@ -173,7 +174,7 @@ def test_transition_jump_shares_edge():
 def test_transitions_on_ideal_grid():
     current, indices = sweep_from_widths(widths())
     edges = measure.transition_currents(current, indices)
-    assert edges[1:] == pytest.approx(np.arange(1, measure.CODES) * LSB, abs=1e-15)
+    assert edges[1:] == pytest.approx(np.arange(1, measure.CODES) * CODE_WIDTH, abs=1e-15)
 
 
 def test_dnl_of_wide_code():
@@ -227,19 +228,34 @@ def test_inl_ignores_gain():
 
 
 def test_inl_needs_end_transitions():
-    edges = np.arange(measure.CODES) * LSB
+    edges = np.arange(measure.CODES) * CODE_WIDTH
     edges[255] = math.nan
     with pytest.raises(DataError):
         measure.integral_nonlinearity(edges)
 
 
+def test_figures_in_amperes():
+    edges = np.full(256, np.nan)
+    edges[1:] = np.arange(1, 256) * 39.0625e-9
+    edges[128] += 19.53125e-9
+    dnl = measure.differential_nonlinearity(edges)
+    assert dnl[127] == pytest.approx(0.5)
+    assert dnl[128] == pytest.approx(-0.5)
+    assert measure.integral_nonlinearity(edges)[128] == pytest.approx(0.5)
+    assert measure.transition_currents([4.98e-6, 5.0e-6, 5.02e-6], [127, 127, 128])[128] == pytest.approx(5.01e-6)
+
+    moved = edges.copy()
+    moved[100:102] += 9.765625e-9
+    assert measure.code_centre_shift({"low": edges, "high": moved}) == (pytest.approx(0.25), 100)
+
+
 # supply shift
 
 def shifted(moves):
-    edges = np.arange(measure.CODES, dtype=float) * LSB
+    edges = np.arange(measure.CODES, dtype=float) * CODE_WIDTH
     edges[0] = math.nan
     for edge, move in moves.items():
-        edges[edge] += move * LSB
+        edges[edge] += move * CODE_WIDTH
     return edges
 
 
@@ -390,3 +406,23 @@ def test_window_average():
     assert measure.window_average(time, current, 0.5e-6, 2.5e-6) == pytest.approx(0.5e-3)
     with pytest.raises(DataError):
         measure.window_average(time, current, 1e-6, 4e-6)
+
+
+def test_single_bit_steps():
+    time = np.arange(8) * 1e-6
+    words = measure.ideal_word(np.array([96, 97, 98, 98, 97, 99, 100, 100]))
+    assert measure.single_bit_steps(time, bits_of(words), VDD) == 4
+    assert measure.single_bit_steps(time, bits_of(np.full(8, 0xBF)), VDD) == 0
+
+
+def test_last_departure():
+    time = np.arange(11) * 1e-6
+    line = np.array([0.0, 0.2, 0.4, 0.6, 0.8, 0.9, 0.93, 0.9, 0.9, 0.9, 0.95])
+    assert measure.last_departure(time, line, 9e-6, 0.01) == pytest.approx(6.6667e-6, rel=1e-4)
+    assert measure.last_departure(time, 1.8 - line, 9e-6, 0.01) == pytest.approx(6.6667e-6, rel=1e-4)
+    assert measure.last_departure(time[:6], line[:6], time[5], 0.01) == pytest.approx(4.9e-6, rel=1e-4)
+    assert measure.last_departure(time, np.full(11, 0.9), 9e-6, 0.01) == 0.0
+    with pytest.raises(DataError):
+        measure.last_departure(time, line, 12e-6, 0.01)
+    with pytest.raises(DataError):
+        measure.last_departure(time, line[:5], 3e-6, 0.01)

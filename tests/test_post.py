@@ -10,6 +10,7 @@ from inufold import measure, post
 from inufold.measure import BITS, CODE_CENTRES
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 VDD = 1.8
 
 
@@ -111,6 +112,21 @@ def test_dc_needs_input_current(tmp_path, monkeypatch, capsys):
     assert status == 1
     assert figures == {}
     assert "input_current" in error
+
+
+def test_sweep_reads_ngspice_record():
+    current, indices = post.sweep(CASES / "dc_first_codes.dat")
+    assert current[:2].tolist() == [0.0, 2.44140625e-9]
+    assert indices[0] == 0 and indices[-1] == 4
+    assert measure.order_errors(current, indices) == []
+    edges = measure.transition_currents(current, indices)
+    assert np.diff(edges[1:5]) == pytest.approx([39.0625e-9] * 3, abs=2.5e-9)
+
+
+def test_startup_points_as_ngspice_writes_them():
+    rows = post.read_points(CASES / "startup_points.txt", (int, post.code_or_word, post.seconds, post.seconds))
+    assert [row[:2] for row in rows] == [(0, 128), (0, 32), (20, 128), (20, 32)]
+    assert rows[2][2:] == (pytest.approx(20e-6), pytest.approx(79.5e-6))
 
 
 def test_supply_shift(tmp_path, monkeypatch, capsys):
