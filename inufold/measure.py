@@ -199,6 +199,15 @@ def integral_nonlinearity(edges):
     return values
 
 
+def edge_errors(edges, lsb=LSB):
+    edges = np.asarray(edges, dtype=float)
+    if edges.shape != (CODES,):
+        raise DataError(f"transition array of {edges.shape}, expected ({CODES},)")
+    values = edges / lsb - np.arange(CODES)
+    values[0] = np.nan
+    return values
+
+
 def worst(values):
     values = np.asarray(values, dtype=float)
     finite = np.isfinite(values)

@@ -107,6 +107,8 @@ def dc(folder):
         figures.append(("inl_abs_lsb", abs(inl)))
     except DataError as error:
         print(f"post dc: inl_abs_lsb not printed, {error}", file=sys.stderr)
+    edge_code, error = measure.worst(measure.edge_errors(edges))
+    figures += [("edge_error_lsb", error), ("edge_error_code", edge_code)]
     figures.append(("transitions", int(np.count_nonzero(np.isfinite(edges)))))
     return figures
 

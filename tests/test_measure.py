@@ -243,6 +243,10 @@ def test_figures_in_amperes():
     assert dnl[128] == pytest.approx(-0.5)
     assert measure.integral_nonlinearity(edges)[128] == pytest.approx(0.5)
     assert measure.transition_currents([4.98e-6, 5.0e-6, 5.02e-6], [127, 127, 128])[128] == pytest.approx(5.01e-6)
+    errors = measure.edge_errors(edges)
+    assert errors[128] == pytest.approx(0.5)
+    assert errors[127] == pytest.approx(0.0, abs=1e-9)
+    assert measure.worst(errors) == (128, pytest.approx(0.5))
 
     moved = edges.copy()
     moved[100:102] += 9.765625e-9

@@ -81,6 +81,8 @@ def test_dc_figures(tmp_path, monkeypatch, capsys):
     assert float(figures["dnl_abs_lsb"]) == pytest.approx(0.5, abs=0.07)
     assert figures["dnl_code"] == "100"
     assert float(figures["inl_abs_lsb"]) == pytest.approx(0.5, abs=0.07)
+    assert float(figures["edge_error_lsb"]) == pytest.approx(0.5, abs=0.07)
+    assert figures["edge_error_code"] == "101"
     assert figures["transitions"] == "255"
 
 
