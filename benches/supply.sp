@@ -2,9 +2,10 @@
 .include spice/inufold.spice
 .include benches/fixture.spice
 
-.param stair=80u
+* stair_factor lengthens every stair for the settling check (signoff sim --at stair_factor=2)
 .param stair_factor=1
-.csparam factor={stair_factor}
+.param stair={160u * stair_factor}
+.csparam length={stair}
 .param lift=2.44140625n
 .param edge=0.5u
 vsupply supply 0 1.8
@@ -27,13 +28,6 @@ rtick tick 0 1meg
 set wr_singlescale
 set wr_vecnames
 
-* stair length as in the dc bench, by the corner's temperature
-let length = 80e-6 * factor
-if $temp < 0
-  let length = 160e-6 * factor
-end
-alterparam stair = $&length
-reset
 let stair_us = length * 1e6
 echo "stair_us = $&stair_us"
 
