@@ -1,7 +1,7 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS := rgc_buffer bias_bank ref_leg gain_mirror_a gain_mirror_b gain_mirror_c fold_cell_a fold_cell_b restorer
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
-BENCHES := func ripple step ramp power loop cellloop op dcsweep supplysweep
+BENCHES := func ripple step ramp power loop cellloop startup dc supply op match speed bankstart
 CONFIG := signoff/inufold.toml
 PYTHON ?= python3
 CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives

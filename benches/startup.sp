@@ -3,7 +3,8 @@
 .include benches/fixture.spice
 
 .param lsb=39.0625n
-.csparam settle=60u
+* the bank needs about 60 us from a cold supply, and the chain up to 15 us more
+.csparam settle=100u
 .csparam hold=26u
 .csparam first_level={128.5*lsb}
 .csparam second_level={32.5*lsb}

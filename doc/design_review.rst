@@ -95,3 +95,117 @@ Each finding below held for the plan and changed it. No requirement or limit was
      - The loop bench sweeps 18 currents from 20 nA to 10 uA (six a decade) and prints the lowest
        margin and its current.
      - loop bench (buffer_loop), pm_deg and pm_at_na
+
+Review of the first chain
+-------------------------
+
+The first chain on transistors was reviewed on its netlists, operating points and sign-off
+waveforms, and the revised plan was read once more by a reviewer who had no part in it. Findings 10
+to 25 below held and changed the design. No requirement or limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 10
+     - Matched devices five to ten times short of the accuracy budget. Units of W=5 L=4 gave a 2x
+       mirror sigma of 0.55 to 0.73 % and a leg-to-leg sigma of 0.61 %, so code 0 went missing in
+       about a quarter of all samples.
+     - blocking
+     - Legs, mirrors and the bank transfer sized from the accuracy table as a few full-area
+       instances, stacked in series where L=20 is not long enough. Sigmas measured in the match
+       bench (20 samples, two seeds) and every sum recomputed (Matching, speed and start-up).
+     - dc bench with 20 samples (missing_codes_mismatch, dnl_mismatch); match bench by hand
+   * - 11
+     - Steering window closed at ss_cold in every cell. Cells 2 to 8 pass 10 uA through the steering
+       NMOS at codes 0 and 1, whose drain sat on OMIN = 0.76 V while VC must stay above 0.82 V.
+     - blocking
+     - Steering pair in a deep n-well pocket on VC, level-shifted standard-Vt output mirror with an
+       NMOS follower. The op bench prints every margin (Vds - Vdsat) of every cell at codes 0, 1,
+       127, 128, 254 and 255.
+     - op bench at tt, ss_cold, ff_hot (lowest margin 0.11 V); cellloop and ripple at ss_cold
+   * - 12
+     - The NMOS compensation capacitor lost most of its value whenever the comparator output sat low.
+     - major
+     - 0.8 pF MIM capacitor (cap_mim_m3_1, 20 by 20 um) at the comparator output.
+     - cellloop, 18 points a direction about the measured trip
+   * - 13
+     - The bias bank has a zero-current state and its start-up path was never run.
+     - major
+     - Start-up devices MNSU and MNSP in the bank. The startup bench powers the chain from zero.
+     - startup bench (startup), bankstart bench by hand
+   * - 14
+     - The cell loop bench set its points against an ideal 10 uA and could read a failed
+       measurement as zero.
+     - major
+     - cellloop measures the trip current first, sets six points a decade each way from 20 nA to
+       10 uA about it, checks the conducting steering device, and exits non-zero on any missing
+       measurement.
+     - cellloop; tests/test_cellloop.py
+   * - 15
+     - The step bench judged each step against the circuit's own operating-point word.
+     - major
+     - step compares with the ideal word G(n) xor 0x7F and fails its run on a wrong final word.
+     - step bench (step_settle); tests/test_post.py
+   * - 16
+     - No whole-chain DC sweep ran in CI, so the main rows had no figure.
+     - blocking
+     - dc and supply benches as staircases (finding 25).
+     - dc (missing_codes, gray_order, dnl), supply (supply_shift)
+   * - 17
+     - At ss_cold the first ripple edge swung VC8 by more than 1 V and pulsed D0.
+     - major
+     - The window of finding 11. The bench still counts from the first edge.
+     - ripple bench (supply_ripple)
+   * - 18
+     - The ramp bench passed a stuck output.
+     - minor
+     - The ramp now crosses exactly 64 transitions and fails its run with fewer single-bit steps.
+     - ramp bench (async_ramp); tests/test_post.py
+   * - 19
+     - Every measurement test built its stimulus from the code's own LSB constant.
+     - minor
+     - One test in literal amperes for each figure that scales with the LSB.
+     - tests/test_measure.py, tests/test_post.py
+   * - 20
+     - Records said more than was run: toggles blamed on cell 1 that were D0, missing_codes_mismatch
+       listed only for time, a sweep time of the chain measured with ideal bias, step_settle shown
+       as met though its row needs the extracted core.
+     - major
+     - Records corrected. step_settle is reported as a schematic figure and its extracted case is
+       listed as open.
+     - reading of the README, signoff/pending and Design failures
+   * - 21
+     - The follower loop of the level-shifted output mirror kept about 7 degrees at 10 uA.
+     - blocking
+     - Standing current through the output mirror removed by a matched sink, series RZ and MIM
+       capacitor on the mirror gates, follower of 30 uA in cell 1 and 15 uA in cells 2 to 8.
+     - cellloop prints the follower loop of both grades from 20 nA to 10 uA at every corner
+   * - 22
+     - With a cascode on the diode side OMIN cannot reach VC + 0.25 V at ss_cold.
+     - major
+     - No cascode on the diode side. The output cascode's gate comes from a device that carries the
+       standing current from OMIN, so the output drain sits near OMIN.
+     - op bench (diode drain margin, OMIN - VC)
+   * - 23
+     - The full-scale error f holds leg 1 and cell 1's mirror as well as the bank.
+     - major
+     - f budgeted over both paths and measured (0.10 % at 1 sigma at tt). The code 255 and code 224
+       sums remain over budget (Matching, speed and start-up).
+     - missing_codes_mismatch, function at code 224
+   * - 24
+     - A standing current of 0.5 uA leaves cell 2 unsettled at codes 127 and 128 at ff_hot.
+     - major
+     - Ib of 2 uA in grade a and 1 uA in grade b, one and two units of one array.
+     - step bench at ff_hot; speed bench by hand
+   * - 25
+     - Whole-chain DC sweeps fall back to gmin stepping at almost every point.
+     - blocking
+     - Staircase of 4,097 stairs of 160 us, read at each stair's end. The stair length was checked
+       by doubling at each corner (Hand-run results).
+     - dc, supply

@@ -51,6 +51,13 @@ the CI time, so both decks were moved to hand-run benches (dcsweep and supplyswe
 are listed in signoff/pending. The fix is open. The next step is to find the node whose conditioning
 fails at a transition of the last cells and to give the chain a DC-only help that costs no accuracy.
 
+The whole-chain figures that this note quoted as 12 minutes a sweep were measured with ideal bias
+sources in place of the bias bank and the reference legs, and not on the real chain. The fix is the
+staircase of the dc and supply benches. The input steps by 1/16 LSB in 0.5 us and is held for 160 us,
+and the word is read at the end of each stair, so no DC operating point is solved after the first.
+A sweep of 4,097 stairs takes about 3 core-minutes at tt and 5 at ss_cold, and matched the longer
+stairs of the doubling check (Hand-run results).
+
 Steering NMOS headroom at full output-mirror current
 ----------------------------------------------------
 
@@ -62,7 +69,9 @@ about 0.1 V of this window. The comparator input device was widened from W=0.5 t
 the trip point to 0.89 V, and the mirror devices from W=5 to W=10. The steering NMOS then keeps 0.25 V
 at tt and 0.17 V at code 128 at ss_cold, the steering PMOS keeps 0.23 V at tt, and the cell loop margin
 at tt went from 66.6 to 58.7 degrees. At ss_cold code 255 still has no headroom, which needs the
-level-shifted or standing-current mirror. It is listed in signoff/pending.
+level-shifted or standing-current mirror. It is listed in signoff/pending. The level-shifted output mirror of
+the second fold cell closed it. The op bench now gives at least 0.15 V of margin (Vds - Vdsat) to the
+steering NMOS of every cell at ss_cold.
 
 Offset at ff_hot
 ----------------
@@ -82,13 +91,101 @@ tt, moving 13.7 nA for 100 mV of supply at ff_hot against 3.5 nA at tt (its trip
 cause is off-state current of the low-Vt steering pair at 85 C. At the decision the comparator output
 sits near the restorer's threshold, a few tens of millivolts from the steering devices' sources, and
 the short steering PMOS (L=0.35) then draws current out of the comparison node. This has not been
-measured yet. The offset is listed in signoff/pending.
+measured then, and the block run below showed another cause.
+
+A block run of the old cell 1 at ff_hot later showed the cause. The low-Vt output mirror gained
++0.53 % at 7.5 uA and passed about 6 nA with no input, which is 40 nA of residue error at code 224,
+0.51 LSB at the input. At tt the same mirror was within 0.0004 %. The standard-Vt level-shifted
+mirror of the second fold cell removed it, and func reads every centre at ff_hot.
 
 Ripple and loop gain at ss_cold
 -------------------------------
 
-At ss_cold the ripple bench counted 1315 toggles at code 128 and 378 at code 129, and the cellloop
-bench found no unity crossing of the loop gain at 40 nA with the steering NMOS conducting. Both came
-from the steering NMOS headroom above. After the steering-window change the ripple bench counts 24
-toggles at ss_cold (12 of them at code 224), and the loop gain fails to cross unity only with 10 uA
-through the steering NMOS, where the window is still closed. Both are listed in signoff/pending.
+At ss_cold the ripple bench counted 1315 toggles at code 128 and 378 at code 129 on the first
+chain, and the cellloop bench found no unity crossing with the steering NMOS conducting. The toggles
+at codes 128 and 129 were on D0 (cell 8), not on cell 1, and both came from the closed steering
+window. The second fold cell opened it. The cellloop bench now gives 66.3 degrees at ss_cold, and the
+ripple bench counts 6 toggles there, each a single change of one bit (see Full scale against the
+supply).
+
+Steering body on the comparison node
+------------------------------------
+
+With the steering NMOS body moved to VC, func at ff_hot read codes 128 and 129 as 62 and code 224 as
+207. The restorer switched near VDD/2, about 0.13 V above VC, and the body-free low-Vt NMOS carried
+more than 40 nA at that gate drive at 85 C. A second comparator stage, a copy of the input device at
+1.75 times its current, now makes the bit where the steering currents balance (1.5 and 2 times
+missed by -3 and +5 nA). The short steering PMOS (L=0.35) also carried 45 nA at -0.11 V at ff_hot,
+and carries 0.4 nA at L=1 W=60.
+
+Follower loop margin
+--------------------
+
+With a series resistor of 21 and 52 kohm beside the compensation capacitor on the output mirror's
+gates, the follower loop kept 33 and 20 degrees at 10 uA, because a resistor above 1/gm of the
+mirror keeps the loop gain above one past the zero. A resistor of about 5 kohm, followers of 30 uA
+(cell 1) and 15 uA (cells 2 to 8) and larger capacitors give 58 degrees at ff_hot. The kit's
+p-well to deep n-well diode on the follower's own p-well stopped the transient at 1.2 ns with a
+time step too small, so that junction is not modelled.
+
+Cell loop fixture
+-----------------
+
+The cellloop fixture returned the photodiode's 1 pF to VDD, so the VDD-to-VC capacitance read about
+1.9 pF on the first chain, and that recorded figure was wrong. The capacitor now returns to VSS and
+the fixture's own share is printed apart. A fine dc sweep of 1,000 points about the trip took over
+five minutes, because ngspice falls back to gmin stepping near the trip, so the trip search is a
+coarse sweep followed by a fine one.
+
+Standing current through the input buffer
+-----------------------------------------
+
+The input buffer carries no current at zero input, so the step to code 32 took 8.7 us. A standing
+unit fed through IIN starved at ff_hot, where the photodiode keeps only 0.29 V from VDD, and func
+read six wrong codes there. Ib is fed at the mirror input again, and grade a carries 2 uA, which
+brings cell 2 to 5.8 us at codes 127 and 128.
+
+Stacked devices and the gate lines
+----------------------------------
+
+The kit's longest channel is L=20, so the large matched devices are stacks in series. At the unit
+W/L of the first chain the stacks carried 18 % less current than a W=5 L=4 unit at the same gate
+voltage and pulled VBP down by 25 mV, which would have given the other blocks' units 20 % more. The
+stacks were widened by 10/8.17. Leg 1 then read +0.5 % at tt, because the bank's shift-current sink
+was a stack of another geometry than the copy, and it is now a stack of four at a quarter of the
+copy's width. A pfet_01v8_lvt of L=0.5 with 1 um fingers aborted ngspice (its bin has a negative
+Vsat), so such devices use 2 um fingers. Stacked mirrors show half their gate capacitance at
+10 MHz, so the speed bench measures at 10 kHz.
+
+Bias bank start-up time
+-----------------------
+
+The bank took 88 us to start at tt, because VBP slewed through a cascode whose gate VBNC was only
+half up. A stronger MNSU and the pull device MNSP bring it to about 60 to 73 us. The startup bench
+first read its code 128 centre 60 us after the reference arrived, 1 us after the bias lines
+settled, and read 56 for 191. It now reads after 100 us.
+
+Standing-current sink of cells 2 to 8
+-------------------------------------
+
+The op bench gave the cascode of the standing-current sink at the output of cell 7 a margin of
+0.047 V at code 254 at ff_hot, because a grade c input with little current sits near 0.33 V there.
+The sink in cells 2 to 8 is no longer cascoded. Its drain then follows the next input, which moves
+its current by about 2 nA for 0.1 V. At the input of cell 3 one LSB is 156 nA, so this is under
+0.02 LSB. The dummy after cell 8 (W=5 L=2) sat high at 10 uA and left cell 8's steering PMOS 0.076 V.
+It is now the input device of a grade c mirror.
+
+Full scale against the supply
+-----------------------------
+
+The ripple bench at ss_cold counts 6 toggles, each a single change of one bit long after the first
+edge (codes 127, 128, 129, 160 and twice at 224). The bench starts from the operating point at
+50 mV below the corner supply, 1.57 V at ss_cold, where func reads codes 128, 129, 160 and 224 one
+code high. The match bench shows the reference path losing full scale as the supply falls: at
+ss_cold -0.36 % at 1.57 V, -0.13 % at 1.62 V and -0.02 % at 1.98 V, and about 0.09 % over 1.62 to
+1.98 V at every corner. An operating-point probe at tt split the change into three similar parts,
+the bank's NMOS copy (+0.029 %), its shift current (+0.023 %) and the legs against the PMOS diode
+(+0.034 %), each an output-conductance error where one drain follows VDD and the other does not.
+A shift current cut from 2.5 to 0.5 uA removed only a fifth of the change and moved the systematic
+full scale to -0.15 to -0.3 %, so it was reverted.
+
