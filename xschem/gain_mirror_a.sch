@@ -75,12 +75,12 @@ C {devices/lab_pin.sym} 20 1170 0 1 {name=l41 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l42 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l43 sig_type=std_logic lab=X1}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l44 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1000 0 0 {name=MBC1 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1000 0 0 {name=MBC1 L=2 W=8 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 970 0 1 {name=l45 sig_type=std_logic lab=X1}
 C {devices/lab_pin.sym} 280 1000 0 0 {name=l46 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 320 1030 0 1 {name=l47 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 320 1000 0 1 {name=l48 sig_type=std_logic lab=VDD}
-T {leg cascode finger} 240 1045 0 0 0.2 0.2 {}
+T {four leg cascode fingers} 240 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MB2T L=20 W=48 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 970 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 580 1000 0 0 {name=l50 sig_type=std_logic lab=VBP}
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 620 1170 0 1 {name=l53 sig_type=std_logic lab=B2}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=l54 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 620 1230 0 1 {name=l55 sig_type=std_logic lab=X2}
 C {devices/lab_pin.sym} 620 1200 0 1 {name=l56 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1000 0 0 {name=MBC2 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1000 0 0 {name=MBC2 L=2 W=8 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 970 0 1 {name=l57 sig_type=std_logic lab=X2}
 C {devices/lab_pin.sym} 880 1000 0 0 {name=l58 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 920 1030 0 1 {name=l59 sig_type=std_logic lab=OUT}
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 1220 1170 0 1 {name=l65 sig_type=std_logic lab=B3}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l66 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1220 1230 0 1 {name=l67 sig_type=std_logic lab=X3}
 C {devices/lab_pin.sym} 1220 1200 0 1 {name=l68 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1000 0 0 {name=MBC3 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1000 0 0 {name=MBC3 L=2 W=8 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 970 0 1 {name=l69 sig_type=std_logic lab=X3}
 C {devices/lab_pin.sym} 1480 1000 0 0 {name=l70 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 1520 1030 0 1 {name=l71 sig_type=std_logic lab=OUT}

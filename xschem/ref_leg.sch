@@ -20,10 +20,12 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l7 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l8 sig_type=std_logic lab=VDD}
 T {two in series, 9,800 um2} -60 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=MPC L=0.5 W=8 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.16 pd=9.16}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=MPC L=2 W=32 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=4.64 pd=36.64}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l9 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l10 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l11 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {2 um fingers, shared drains, 1.16 um2} 240 45 0 0 0.2 0.2 {}
+T {2 um fingers, shared drains, 4.64 um2} 240 45 0 0 0.2 0.2 {}
 T {low Vt, so VBPC sits well above the sink's saturation at ss_cold} 240 100 0 0 0.2 0.2 {}
+T {L=2 for output resistance. OUT stays at the trip point while the diode output
+follows VDD, and at L=0.5 the leg gained 0.034 % from 1.62 to 1.98 V.} 240 160 0 0 0.2 0.2 {}
