@@ -32,16 +32,22 @@ Devices
      - 12.5 uA
      - 8
    * - bias_bank
-     - reference diode and copy (VBR)
-     - nfet_01v8, four of W=100 L=20 in series, each side
-     - 8,000 um2 a side
+     - reference diode (VBR)
+     - nfet_01v8, four of W=100 L=20 in series
+     - 8,000 um2
      - 10 uA
      - 7.6
    * - bias_bank
+     - copy to the pmos diode (VBR)
+     - nfet_01v8, four of W=118.75 L=20 in series
+     - 9,500 um2
+     - 11.875 uA
+     - 7.6
+   * - bias_bank
      - level-shift current (VBR)
-     - nfet_01v8, four of W=25 L=20 in series
-     - 2,000 um2
-     - 2.5 uA
+     - nfet_01v8, eight of W=12.8 L=20 in series
+     - 2,048 um2
+     - 0.625 uA
      - 7.6
    * - gain_mirror_a (cells 1 and 2)
      - input, output
@@ -108,13 +114,13 @@ their widths are scaled so that the unit devices of the other blocks are unchang
      - ss_cold
      - ff_hot
    * - nfet_01v8 W=5 L=4 on VBN under W=5 L=1 on VBNC
-     - 2.508 uA
-     - 2.479 uA
-     - 2.552 uA
+     - 2.507 uA
+     - 2.480 uA
+     - 2.549 uA
    * - pfet_01v8 W=5 L=4 on VBP
-     - 2.522 uA
-     - 2.495 uA
-     - 2.566 uA
+     - 2.526 uA
+     - 2.501 uA
+     - 2.569 uA
 
 The transfer of IREF runs on an internal line VBR at four times the density of VBN (gm/Id 7.6 in
 place of 14). At the density of VBN the same matching would need about 23,000 um2 a side. VBN is
@@ -122,9 +128,11 @@ now made from a VBP unit through a cascoded diode of one VBN unit, and the sinks
 level-shift current hang on VBR. The IREF pin sits at 0.794 V at tt in place of 0.664 V, so the
 bench source's 100 Mohm takes 7.9 nA in place of 6.6 nA.
 
-Every PMOS cascode on VBPC (reference legs, standing-current units, bias bank) is now low-Vt, which
-lifts VBPC by about 0.45 V. At ss_cold it sits at 0.449 V in place of 0.078 V, so its sink is back
-in saturation, and each main device keeps 0.34 V across it.
+Every PMOS cascode on VBPC (reference legs, standing-current units, bias bank) is low-Vt, which
+lifts VBPC by about 0.45 V. At ss_cold it sits at 0.438 V in place of 0.078 V, so its sink is back
+in saturation, and each main device keeps 0.34 V across it. These cascodes are L=2 at the W/L of
+the former L=0.5 devices (W=32 in 16 fingers for a leg, W=8 in four fingers for 2.5 uA), for the
+output resistance that the supply rejection needs (see Supply rejection).
 
 .. list-table:: Bias lines (V, bankstart bench, steady copy)
    :header-rows: 1
@@ -135,24 +143,24 @@ in saturation, and each main device keeps 0.34 V across it.
      - ff_hot
    * - VBN
      - 0.664
-     - 0.714
+     - 0.715
      - 0.622
    * - VBNC
      - 0.948
      - 0.966
-     - 0.930
+     - 0.929
    * - VBP
      - 0.535
      - 0.265
      - 0.797
    * - VBPC
-     - 0.732
-     - 0.449
-     - 1.012
+     - 0.718
+     - 0.438
+     - 0.995
    * - VBPCL
      - 0.701
      - 0.425
-     - 0.973
+     - 0.974
 
 Measured copy errors
 --------------------
@@ -172,86 +180,92 @@ mean square of the two.
      - seed 2
      - pooled
    * - gain of gain_mirror_a at 10 uA, with its standing current
-     - 0.091 %
-     - 0.088 %
-     - 0.090 %
+     - 0.105 %
+     - 0.098 %
+     - 0.102 %
    * - gain of gain_mirror_b at 10 uA, with its standing current
-     - 0.156 %
-     - 0.151 %
+     - 0.187 %
+     - 0.111 %
      - 0.154 %
    * - gain of gain_mirror_c at 10 uA
-     - 0.298 %
-     - 0.328 %
-     - 0.313 %
+     - 0.331 %
+     - 0.356 %
+     - 0.344 %
    * - leg pair 1 and 2
-     - 0.081 %
-     - 0.075 %
-     - 0.078 %
-   * - leg pair 2 and 3
-     - 0.070 %
+     - 0.080 %
      - 0.086 %
-     - 0.078 %
-   * - leg pair 3 and 4
-     - 0.079 %
-     - 0.087 %
      - 0.083 %
-   * - leg pair 4 and 5
-     - 0.065 %
-     - 0.099 %
-     - 0.084 %
-   * - range error e1 (legs 1 and 2, mirror of cell 2)
-     - 0.160 %
-     - 0.142 %
-     - 0.151 %
-   * - range error e2 (legs 2 and 3, mirror of cell 3)
-     - 0.167 %
-     - 0.178 %
-     - 0.173 %
-   * - range error e3 (legs 3 and 4, mirror of cell 4)
-     - 0.159 %
-     - 0.158 %
-     - 0.159 %
-   * - range error e4 (legs 4 and 5, mirror of cell 5)
-     - 0.278 %
-     - 0.319 %
-     - 0.299 %
-   * - leg 1 against IREF (bank transfer and leg 1)
-     - 0.076 %
-     - 0.081 %
-     - 0.079 %
-   * - mean of five legs against IREF (bank transfer)
-     - 0.065 %
+   * - leg pair 2 and 3
+     - 0.086 %
      - 0.077 %
+     - 0.082 %
+   * - leg pair 3 and 4
+     - 0.076 %
      - 0.071 %
+     - 0.074 %
+   * - leg pair 4 and 5
+     - 0.047 %
+     - 0.063 %
+     - 0.056 %
+   * - range error e1 (legs 1 and 2, mirror of cell 2)
+     - 0.121 %
+     - 0.130 %
+     - 0.126 %
+   * - range error e2 (legs 2 and 3, mirror of cell 3)
+     - 0.163 %
+     - 0.130 %
+     - 0.147 %
+   * - range error e3 (legs 3 and 4, mirror of cell 4)
+     - 0.161 %
+     - 0.128 %
+     - 0.145 %
+   * - range error e4 (legs 4 and 5, mirror of cell 5)
+     - 0.318 %
+     - 0.373 %
+     - 0.347 %
+   * - leg 1 against IREF (bank transfer and leg 1)
+     - 0.084 %
+     - 0.092 %
+     - 0.088 %
+   * - mean of five legs against IREF (bank transfer)
+     - 0.057 %
+     - 0.057 %
+     - 0.057 %
    * - full-scale error f
-     - 0.095 %
-     - 0.104 %
-     - 0.100 %
+     - 0.120 %
+     - 0.113 %
+     - 0.117 %
    * - standing-current residue, cell 1 (2 Ib = 4 uA)
-     - 6.8 nA
-     - 7.0 nA
+     - 7.8 nA
+     - 5.9 nA
      - 6.9 nA
    * - standing-current residue, cell 2
-     - 8.0 nA
-     - 8.0 nA
-     - 8.0 nA
-   * - standing-current residue, cell 3 (2 Ib = 2 uA)
-     - 4.3 nA
-     - 6.4 nA
-     - 5.5 nA
-   * - standing-current residue, cell 4
-     - 5.1 nA
      - 4.8 nA
-     - 5.0 nA
+     - 9.3 nA
+     - 7.4 nA
+   * - standing-current residue, cell 3 (2 Ib = 2 uA)
+     - 6.6 nA
+     - 3.4 nA
+     - 5.2 nA
+   * - standing-current residue, cell 4
+     - 5.2 nA
+     - 5.1 nA
+     - 5.1 nA
 
 The standing-current residue is the output current with no input, which is 2 Ib against twice the
 mirrored Ib. It is contained in the mirror gains above, so it is not added again. The bank transfer
 still holds a fifth of one leg's own error. With 20 samples each standard deviation is known to
 about 16 %.
 
+The level-shift stack of the bank has eight devices in place of four, and the extra instances
+change the draw of every later device in a sample, so these runs are not paired with those of the
+former bank. On seeds 1 to 100 of the match deck, the former bank and the new one with its
+level-shift stack held at four devices (so that the draws stay paired) gave 0.087 % and 0.089 % for
+leg 1 against IREF, 0.072 % and 0.073 % for the bank transfer, and 0.130 % and 0.137 % for f.
+
 One run of 20 samples with seed 1 at each of the other corners gives the deviations below. The
 gm/Id of every copy rises in the cold, so ss_cold is the worst corner, where the code 0 sum, taken
-as above, reaches 0.96 LSB at 3 sigma.
+as above, reaches 0.71 LSB at 3 sigma.
 
 .. list-table:: Standard deviations at the corners (seed 1)
    :header-rows: 1
@@ -261,37 +275,37 @@ as above, reaches 0.96 LSB at 3 sigma.
      - ss_cold
      - ff_hot
    * - gain of gain_mirror_a at 10 uA
-     - 0.091 %
-     - 0.113 %
-     - 0.084 %
+     - 0.105 %
+     - 0.124 %
+     - 0.092 %
    * - range error e1
-     - 0.160 %
-     - 0.206 %
-     - 0.157 %
+     - 0.121 %
+     - 0.141 %
+     - 0.108 %
    * - range error e2
-     - 0.167 %
-     - 0.248 %
-     - 0.186 %
+     - 0.163 %
+     - 0.193 %
+     - 0.143 %
    * - range error e3
-     - 0.159 %
-     - 0.206 %
-     - 0.155 %
+     - 0.161 %
+     - 0.189 %
+     - 0.143 %
    * - range error e4
-     - 0.278 %
-     - 0.338 %
-     - 0.256 %
+     - 0.318 %
+     - 0.373 %
+     - 0.283 %
    * - leg 1 against IREF
-     - 0.076 %
-     - 0.090 %
-     - 0.068 %
+     - 0.084 %
+     - 0.097 %
+     - 0.075 %
    * - full-scale error f
-     - 0.095 %
-     - 0.159 %
-     - 0.116 %
+     - 0.120 %
+     - 0.141 %
+     - 0.107 %
    * - standing-current residue, cell 1
-     - 6.8 nA
-     - 8.1 nA
-     - 6.2 nA
+     - 7.8 nA
+     - 9.1 nA
+     - 6.9 nA
 
 The nominal runs show these systematic errors, which include the 100 Mohm of the bench source:
 
@@ -303,20 +317,112 @@ The nominal runs show these systematic errors, which include the 100 Mohm of the
      - ss_cold
      - ff_hot
    * - leg 1 against 10 uA
-     - +0.005 %
-     - -0.117 %
-     - +0.082 %
+     - +0.042 %
+     - +0.048 %
+     - +0.038 %
    * - gain of gain_mirror_a at 10 uA
-     - +0.012 %
-     - +0.012 %
-     - +0.013 %
+     - +0.010 %
+     - +0.009 %
+     - +0.011 %
    * - full-scale error f
-     - -0.007 %
-     - -0.129 %
-     - +0.068 %
+     - +0.032 %
+     - +0.038 %
+     - +0.027 %
 
-The shift of leg 1 over the corners comes mainly from the level-shift current of the bank. Its
-cascode sits in triode at ss_cold, where VBP is 0.27 V, and it loses 1 % of its 2.5 uA there.
+The level-shift current was 2.5 uA from four W=25 L=20 devices, and leg 1 then read +0.005 %,
+-0.117 % and +0.082 % at the three corners. Most of that spread came from the level-shift sink,
+which sits in triode at ss_cold and lost 1 % of its current there.
+
+Supply rejection
+----------------
+
+The reference legs and the pmos diode share VBP and VBPC, but their outputs do not move alike with
+the supply. Each leg output sits at the comparator trip point, while the diode output pdy is a
+level shift above VBP and follows VDD. The copy of IREF sinks at pdy, and the level-shift sink
+drains into VBP. Every output-conductance error on this path therefore turns into a full-scale
+error that moves with VDD. Operating-point probes of the match deck at tt, at 1.62 V and 1.98 V,
+split the change of leg 1 into three similar parts:
+
+.. list-table:: Change of leg 1 from 1.62 V to 1.98 V at tt, former design
+   :header-rows: 1
+
+   * - part
+     - change
+   * - copy of IREF through its cascode (drain pdy)
+     - +0.029 %
+   * - level-shift current of 2.5 uA (drain VBP), as a share of the diode
+     - +0.023 %
+   * - leg against the pmos diode (leg output fixed, diode output follows VDD)
+     - +0.034 %
+
+Each part is reduced as follows:
+
+- The reference and copy cascodes MRC and MTC, and the level-shift cascode MSC, are L=4 at the
+  W/L of the former L=1 devices. The VBR stacks run near triode (gm/Id 7.6, drains at 0.26 to 0.33 V), so
+  a few millivolts at the copy's stack drain move its current, and the longer cascode holds that
+  node. A low-Vt cascode that lifts the stack drains by 0.1 V was also simulated. It removed this
+  part, but the level-shift stack, whose drain VBP falls to 0.22 V, could not follow, and the
+  full-scale error moved by -0.14 %.
+- The level-shift current is cut from 2.5 uA to 0.625 uA, so it is 5 % of the diode current. The
+  copy carries the rest (11.875 uA), so the diode and the legs are unchanged. The shift stack is
+  eight W=12.8 L=20 devices in series, which keeps its width near that of the reference and its
+  area at 2,000 um2. The kit gives a 12.5 um device 2.8 % less current than the 100 um reference
+  at the same density, at each of the three corners, and W=12.8 makes up for it. A stack of four
+  W=5 L=20 devices loses 4.4 % this way, which alone moves the full-scale error by -0.18 %.
+- The cascodes on VBPC are L=2 (see Gate lines). At L=0.5 the source of a leg cascode rose 16 mV
+  less than that of the diode cascode from 1.57 V to 1.98 V at ss_cold, where the leg cascode keeps
+  only 0.31 V across it at the low end.
+
+Gain-boosted cascodes and a source follower from pdy to VBP, which would take the level-shift
+current out of the diode, were not simulated. The follower would leave the high-impedance node pdy
+in the loop ahead of the large capacitance on VBP, and an estimate puts its compensation at
+several hundred picofarads.
+
+The drain area of a leg on its output grows with its cascode from 1.16 um2 to 4.64 um2. The
+coupling deck of the cellloop bench still reads less capacitance from VDD to Vc for fold_cell_a at
+tt, 14.2 fF against 21.3 fF with the former leg, because the longer cascode also isolates Vc better
+from the leg's internal node.
+
+.. list-table:: Full-scale error f over the supply (match bench, nominal)
+   :header-rows: 1
+
+   * - case
+     - tt
+     - ss_cold
+     - ff_hot
+   * - former design, 1.62 V
+     - -0.062 %
+     - -0.129 %
+     - -0.037 %
+   * - former design, 1.98 V
+     - +0.025 %
+     - -0.016 %
+     - +0.068 %
+   * - former design, change over 1.62 to 1.98 V
+     - 0.087 %
+     - 0.113 %
+     - 0.105 %
+   * - 1.62 V
+     - +0.019 %
+     - +0.038 %
+     - +0.001 %
+   * - 1.80 V
+     - +0.032 %
+     - +0.057 %
+     - +0.018 %
+   * - 1.98 V
+     - +0.039 %
+     - +0.064 %
+     - +0.027 %
+   * - change over 1.62 to 1.98 V
+     - 0.021 %
+     - 0.026 %
+     - 0.026 %
+
+At ss_cold and 1.57 V, where the ripple bench starts, f is -0.009 %, which is 0.047 % below its value
+at 1.62 V (former design -0.361 %, 0.232 % below). Nearly all of that step is the level-shift sink,
+which loses 0.9 % of its current when VBP falls to 0.22 V. The largest change over 1.62 to 1.98 V,
+0.026 %, is 0.07 LSB at code 255.
 
 Sums
 ----
@@ -335,27 +441,27 @@ terms h belong to the fold cell and are not included.
      - budget
      - status
    * - code 0 present
-     - 128 e1 = 0.194, 64 e2 = 0.110, 32 e3 = 0.051, 16 e4 = 0.048, 8 e5 to 2 e7 = 0.027 LSB
-     - 0.235 LSB
-     - 0.71 LSB
+     - 128 e1 = 0.161, 64 e2 = 0.094, 32 e3 = 0.047, 16 e4 = 0.055, 8 e5 to 2 e7 = 0.032 LSB
+     - 0.202 LSB
+     - 0.61 LSB
      - 0.9 LSB
      - met
    * - code 255 present below 10 uA
-     - code 0 terms, 256 f = 0.255 LSB
-     - 0.347 LSB
-     - 1.04 LSB
+     - code 0 terms, 256 f = 0.298 LSB
+     - 0.361 LSB
+     - 1.08 LSB
      - 0.9 LSB
      - missed, before h1 and h2
    * - beside mid-scale
      - 64 e2 to 2 e7
-     - 0.133 LSB
-     - 0.40 LSB
+     - 0.123 LSB
+     - 0.37 LSB
      - 0.9 LSB
      - met, before h3 to h7
    * - function at code 224
-     - 224 f = 0.223 LSB, systematic f 0.016 LSB at tt and 0.29 LSB at ss_cold
-     - 0.223 LSB
-     - 0.68 LSB at tt
+     - 224 f = 0.261 LSB, systematic f 0.072 LSB at tt and 0.085 LSB at ss_cold
+     - 0.261 LSB
+     - 0.86 LSB at tt
      - 0.45 LSB
      - missed, before h1 and leakage
 
@@ -364,8 +470,8 @@ the full-scale error f, which needs about 0.07 % at 1 sigma. Most of it is the g
 mirror. A mirror at gm/Id 14 cannot run denser, because its diode is the input of cell 2 and must
 stay under 0.72 V at ss_cold, and it cannot grow, because its 53 pF of gate already takes cell 1
 beyond its settling budget at code 32 (next section). The reference half (leg 1 and the bank,
-0.079 %) could be halved by four times the area of leg 1 and the pmos diode, which alone would bring
-the code 255 sum to about 0.95 LSB.
+0.088 %) could be halved by four times the area of leg 1 and the pmos diode, which alone would bring
+the code 255 sum to about 0.91 LSB.
 
 Speed
 -----
@@ -479,7 +585,7 @@ Start-up
 The bias bank has a state with VBNC and every current at zero. MNSU, driven by the reference current
 at the IREF pin, lifts VBNC until the reference diode's cascode conducts and then turns off. MNSP
 lets the copy pull VBP down while the pmos diode is still off, which shortens the slew of VBP and
-the gates of every leg on it (from 88 us to 63 us at tt). Once the diode conducts MNSP is nearly
+the gates of every leg on it (from 88 us to 63 us at tt with the former 2.5 uA level shift). Once the diode conducts MNSP is nearly
 off, and what it still carries only shares the path from pdy to VBP with the level-shift device, so
 the diode current does not change.
 
@@ -496,14 +602,14 @@ A line has settled once it stays within 5 mV of the operating point of a copy on
      - ss_cold
      - ff_hot
    * - reference present, every line settled after
-     - 62.5 us
-     - 65.3 us
-     - 60.6 us
+     - 60.7 us
+     - 63.7 us
+     - 58.2 us
    * - reference 20 us late, every line settled after
-     - 82.5 us
-     - 85.3 us
-     - 80.6 us
+     - 80.7 us
+     - 83.7 us
+     - 78.2 us
    * - largest line error at 120 us, either case
-     - 0.005 mV
      - 0.004 mV
      - 0.004 mV
+     - 0.002 mV
