@@ -380,8 +380,7 @@ several hundred picofarads.
 
 The drain area of a leg on its output grows with its cascode from 1.16 um2 to 4.64 um2. The
 coupling deck of the cellloop bench still reads less capacitance from VDD to Vc for fold_cell_a at
-tt, 14.2 fF against 21.3 fF with the former leg, because the longer cascode also isolates Vc better
-from the leg's internal node.
+tt, 14.2 fF against 21.3 fF with the former leg.
 
 .. list-table:: Full-scale error f over the supply (match bench, nominal)
    :header-rows: 1
