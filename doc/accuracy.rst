@@ -372,6 +372,8 @@ Each part is reduced as follows:
 - The cascodes on VBPC are L=2 (see Gate lines). At L=0.5 the source of a leg cascode rose 16 mV
   less than that of the diode cascode from 1.57 V to 1.98 V at ss_cold, where the leg cascode keeps
   only 0.31 V across it at the low end.
+  The longer cascodes need a larger source-gate voltage, so the lower device of a leg keeps
+  0.155 V above its saturation voltage at ss_cold and 1.57 V, in place of 0.191 V.
 
 Gain-boosted cascodes and a source follower from pdy to VBP, which would take the level-shift
 current out of the diode, were not simulated. The follower would leave the high-impedance node pdy
@@ -420,7 +422,8 @@ tt, 14.2 fF against 21.3 fF with the former leg.
 
 At ss_cold and 1.57 V, where the ripple bench starts, f is -0.009 %, which is 0.047 % below its value
 at 1.62 V (former design -0.361 %, 0.232 % below). Nearly all of that step is the level-shift sink,
-which loses 0.9 % of its current when VBP falls to 0.22 V. The largest change over 1.62 to 1.98 V,
+which loses 0.9 % of its current when VBP falls to 0.22 V. MSC is in triode at ss_cold and also
+at tt near 1.62 V, which the 5 % share keeps small. The largest change over 1.62 to 1.98 V,
 0.026 %, is 0.07 LSB at code 255.
 
 Sums
