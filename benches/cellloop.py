@@ -104,7 +104,7 @@ def fixture(supply):
 iref 0 iref {REFERENCE:g}
 rsource iref 0 100meg
 csource iref 0 1p
-xbias iref vbn vbnc vbp vbpc vbpcl vdd 0 bias_bank
+xbias iref vbn vbnc vbp vbpc vdd 0 bias_bank
 ipd vdd in dc 0
 cpd in 0 1p
 xmirror in vc vbnc vbp vbpc vdd 0 gain_mirror_a

@@ -77,7 +77,7 @@ cpd iin vdd 1p
 iref 0 iref 10u
 rsource iref 0 100meg
 csource iref 0 1p
-xbias iref vbn vbnc vbp vbpc vbpcl vdd 0 bias_bank
+xbias iref vbn vbnc vbp vbpc vdd 0 bias_bank
 xmirror out vc vbnc vbp vbpc vdd 0 gain_mirror_a
 vcell vc 0 0.95
 

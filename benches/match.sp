@@ -3,7 +3,7 @@
 
 vsupply vdd 0 {vdd}
 xreference iref 0 reference_source
-xbias iref vbn vbnc vbp vbpc vbpcl vdd 0 bias_bank
+xbias iref vbn vbnc vbp vbpc vdd 0 bias_bank
 
 * reference legs of cells 1 to 5
 xref1 vc1 vbp vbpc vdd ref_leg

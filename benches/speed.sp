@@ -3,7 +3,7 @@
 
 vsupply vdd 0 {vdd}
 xreference iref 0 reference_source
-xbias iref vbn vbnc vbp vbpc vbpcl vdd 0 bias_bank
+xbias iref vbn vbnc vbp vbpc vdd 0 bias_bank
 
 * cell 1 behind the input buffer, photodiode step to the centre of code 32
 cpd vdd iin 1p

@@ -23,7 +23,7 @@ cpd vdd iin 1p
 ipd vdd iin pulse(0 0 0 100n 100n 1 2)
 
 .save v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd)
-+ v(xdut.vbn) v(xdut.vbnc) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbpcl)
++ v(xdut.vbn) v(xdut.vbnc) v(xdut.vbp) v(xdut.vbpc)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -42,8 +42,7 @@ foreach delay 0 20
   let bias_vbnc = v(xdut.vbnc)
   let bias_vbp = v(xdut.vbp)
   let bias_vbpc = v(xdut.vbpc)
-  let bias_vbpcl = v(xdut.vbpcl)
-  wrdata startup_{$delay}.dat v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd) bias_vbn bias_vbnc bias_vbp bias_vbpc bias_vbpcl
+  wrdata startup_{$delay}.dat v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd) bias_vbn bias_vbnc bias_vbp bias_vbpc
   let read_first = first - 0.5e-6
   let read_second = second - 0.5e-6
   echo "$delay 128 $&arrival $&read_first" >> startup_points.txt

@@ -12,7 +12,7 @@ SUPPLIES = ("1.62", "1.80", "1.98")
 RAMP_STEPS = 64
 STARTUP_RUNS = {0: "present", 20: "late"}
 STARTUP_CODES = (128, 32)
-BIAS_LINES = ("bias_vbn", "bias_vbnc", "bias_vbp", "bias_vbpc", "bias_vbpcl")
+BIAS_LINES = ("bias_vbn", "bias_vbnc", "bias_vbp", "bias_vbpc")
 BIAS_TOLERANCE = 1e-3
 
 

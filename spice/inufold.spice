@@ -1,6 +1,6 @@
 * inufold converter chain
 .subckt inufold IIN IREF D7 D6 D5 D4 D3 D2 D1 D0 VDD VSS
-xbias IREF VBN VBNC VBP VBPC VBPCL VDD VSS bias_bank
+xbias IREF VBN VBNC VBP VBPC VDD VSS bias_bank
 xbuffer IIN IN1 VBN VDD VSS rgc_buffer
 
 * cell 1

@@ -260,7 +260,7 @@ def write_startup(folder, slow_line, wrong=None):
         if wrong == delay:
             words[time > arrival + 70e-6] = measure.ideal_word(33)
         lines = {}
-        for name in ("vbn", "vbnc", "vbp", "vbpc", "vbpcl"):
+        for name in ("vbn", "vbnc", "vbp", "vbpc"):
             settled = arrival + (12e-6 if name == slow_line else 5e-6)
             lines[f"bias_{name}"] = np.interp(time, [arrival, settled], [0.0, 0.9]) + 0.0005
         write_wrdata(folder / f"startup_{delay}.dat", {"time": time, **bit_columns(words), "v(vdd)": VDD, **lines})
@@ -268,7 +268,7 @@ def write_startup(folder, slow_line, wrong=None):
     (folder / "startup_points.txt").write_text("\n".join(points) + "\n")
 
 
-@pytest.mark.parametrize("slow_line", ["vbn", "vbpcl"])
+@pytest.mark.parametrize("slow_line", ["vbn", "vbpc"])
 def test_startup_figures(tmp_path, monkeypatch, capsys, slow_line):
     write_startup(tmp_path, slow_line)
     status, figures, _ = run("startup", tmp_path, monkeypatch, capsys)

@@ -9,7 +9,6 @@ C {devices/opin.sym} -300 -260 0 0 {name=p2 lab=VBN}
 C {devices/opin.sym} -300 -220 0 0 {name=p3 lab=VBNC}
 C {devices/opin.sym} -300 -180 0 0 {name=p4 lab=VBP}
 C {devices/opin.sym} -300 -140 0 0 {name=p5 lab=VBPC}
-C {devices/opin.sym} -300 -100 0 0 {name=p6 lab=VBPCL}
 C {devices/iopin.sym} -300 -60 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -300 -20 0 0 {name=p8 lab=VSS}
 T {reference diode} -60 -120 0 0 0.3 0.3 {}
@@ -245,61 +244,6 @@ C {devices/lab_pin.sym} 1480 1000 0 0 {name=l128 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 1520 1030 0 1 {name=l129 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 1000 0 1 {name=l130 sig_type=std_logic lab=VSS}
 T {triode, sets 0.27 V under cascode} 1440 1045 0 0 0.2 0.2 {}
-T {VBPCL generator} 1740 680 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=MNLC1 L=1 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 770 0 1 {name=l131 sig_type=std_logic lab=VBPCL}
-C {devices/lab_pin.sym} 1780 800 0 0 {name=l132 sig_type=std_logic lab=VBNC}
-C {devices/lab_pin.sym} 1820 830 0 1 {name=l133 sig_type=std_logic lab=nl}
-C {devices/lab_pin.sym} 1820 800 0 1 {name=l134 sig_type=std_logic lab=VSS}
-T {cascode, node sits above 0.6 V} 1740 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1000 0 0 {name=MNL1 L=4 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 970 0 1 {name=l135 sig_type=std_logic lab=nl}
-C {devices/lab_pin.sym} 1780 1000 0 0 {name=l136 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1820 1030 0 1 {name=l137 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1820 1000 0 1 {name=l138 sig_type=std_logic lab=VSS}
-T {unit, four make 10 uA} 1740 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 800 0 0 {name=MNLC2 L=1 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 770 0 1 {name=l139 sig_type=std_logic lab=VBPCL}
-C {devices/lab_pin.sym} 2080 800 0 0 {name=l140 sig_type=std_logic lab=VBNC}
-C {devices/lab_pin.sym} 2120 830 0 1 {name=l141 sig_type=std_logic lab=nl}
-C {devices/lab_pin.sym} 2120 800 0 1 {name=l142 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1000 0 0 {name=MNL2 L=4 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 970 0 1 {name=l143 sig_type=std_logic lab=nl}
-C {devices/lab_pin.sym} 2080 1000 0 0 {name=l144 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 2120 1030 0 1 {name=l145 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2120 1000 0 1 {name=l146 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 800 0 0 {name=MNLC3 L=1 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 770 0 1 {name=l147 sig_type=std_logic lab=VBPCL}
-C {devices/lab_pin.sym} 2380 800 0 0 {name=l148 sig_type=std_logic lab=VBNC}
-C {devices/lab_pin.sym} 2420 830 0 1 {name=l149 sig_type=std_logic lab=nl}
-C {devices/lab_pin.sym} 2420 800 0 1 {name=l150 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1000 0 0 {name=MNL3 L=4 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 970 0 1 {name=l151 sig_type=std_logic lab=nl}
-C {devices/lab_pin.sym} 2380 1000 0 0 {name=l152 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 2420 1030 0 1 {name=l153 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2420 1000 0 1 {name=l154 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 800 0 0 {name=MNLC4 L=1 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 770 0 1 {name=l155 sig_type=std_logic lab=VBPCL}
-C {devices/lab_pin.sym} 2680 800 0 0 {name=l156 sig_type=std_logic lab=VBNC}
-C {devices/lab_pin.sym} 2720 830 0 1 {name=l157 sig_type=std_logic lab=nl}
-C {devices/lab_pin.sym} 2720 800 0 1 {name=l158 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1000 0 0 {name=MNL4 L=4 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 970 0 1 {name=l159 sig_type=std_logic lab=nl}
-C {devices/lab_pin.sym} 2680 1000 0 0 {name=l160 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 2720 1030 0 1 {name=l161 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2720 1000 0 1 {name=l162 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 800 0 0 {name=MPLT L=4.5 W=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3020 770 0 1 {name=l163 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2980 800 0 0 {name=l164 sig_type=std_logic lab=VBPCL}
-C {devices/lab_pin.sym} 3020 830 0 1 {name=l165 sig_type=std_logic lab=pls}
-C {devices/lab_pin.sym} 3020 800 0 1 {name=l166 sig_type=std_logic lab=VDD}
-T {triode, mirror Vsd near 0.35 V} 2940 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 1000 0 0 {name=MPLB L=2 W=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3020 970 0 1 {name=l167 sig_type=std_logic lab=pls}
-C {devices/lab_pin.sym} 2980 1000 0 0 {name=l168 sig_type=std_logic lab=VBPCL}
-C {devices/lab_pin.sym} 3020 1030 0 1 {name=l169 sig_type=std_logic lab=VBPCL}
-C {devices/lab_pin.sym} 3020 1000 0 1 {name=l170 sig_type=std_logic lab=VDD}
-T {replica of output mirror cascode} 2940 1045 0 0 0.2 0.2 {}
 T {decoupling} -60 1480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1600 0 0 {name=MCBN L=10 W=240 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l171 sig_type=std_logic lab=VSS}
@@ -325,9 +269,3 @@ C {devices/lab_pin.sym} 880 1600 0 0 {name=l184 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 920 1630 0 1 {name=l185 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 1600 0 1 {name=l186 sig_type=std_logic lab=VDD}
 T {10 pF, low Vt stays inverted} 840 1645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1600 0 0 {name=MCBPCL L=10 W=120 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1570 0 1 {name=l187 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1180 1600 0 0 {name=l188 sig_type=std_logic lab=VBPCL}
-C {devices/lab_pin.sym} 1220 1630 0 1 {name=l189 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1220 1600 0 1 {name=l190 sig_type=std_logic lab=VDD}
-T {10 pF to VDD} 1140 1645 0 0 0.2 0.2 {}
