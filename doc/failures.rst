@@ -189,3 +189,13 @@ the bank's NMOS copy (+0.029 %), its shift current (+0.023 %) and the legs again
 A shift current cut from 2.5 to 0.5 uA removed only a fifth of the change and moved the systematic
 full scale to -0.15 to -0.3 %, so it was reverted.
 
+
+With the reference path's supply rejection improved (Matching, speed and start-up, Supply
+rejection) func reads every centre at ss_cold and 1.57 V, and the ripple bench counts 2 toggles
+at ss_cold. A probe of code 224 at ss_cold measured the output currents of cells 1 and 2 with 0 V
+sources. Under the ripple, whose mean is 1.62 V, they averaged 7.5132 and 4.9987 uA, against 7.5260
+and 5.0366 uA in the operating point at 1.57 V. The input of cell 3 then sits 1.3 nA under its
+threshold of 5 uA and D5 changes after 6 us. About a third of the 38 nA comes from cell 1's output
+mirror (12.8 nA, doubled by cell 2) and the rest from cell 2's own. The likely cause is rectification
+of the ripple on the source-gate voltage of the PMOS output mirrors, whose gates follow VDD through
+their own capacitance while the follower holds them to OMIN. It is not fixed yet.

@@ -1,11 +1,12 @@
 Operating points
 ================
 
-The op bench (benches/op.sp) runs the whole chain on the schematic and prints the voltages that the
-plan's voltage budget names, at the centres of codes 1, 128 and 255. The figures below come from
-``signoff sim signoff/inufold.toml op`` at each corner. Cell 1 is shown, because it carries the
-largest currents. Its output mirror carries 10 uA at code 255, and its steering PMOS carries 10 uA at
-code 1.
+The op bench (benches/op.sp) runs the whole chain on the schematic at the centres of codes 0, 1,
+127, 128, 254 and 255 and prints the saturation margin, Vds - Vdsat, of every device group of every
+cell. The figures below come from ``signoff sim signoff/inufold.toml op`` at each corner, with the
+chain as it stands after the supply-rejection change of the bias bank. Each margin is the lowest over
+the eight cells and six codes, with the cell and code where it falls. The lowest margin of all is
+0.115 V, at ss_cold, so no margin is under the 0.1 V at which a block is redesigned.
 
 .. list-table:: Bias lines (V)
    :header-rows: 1
@@ -14,86 +15,83 @@ code 1.
      - tt
      - ss_cold
      - ff_hot
-   * - VBN (and IREF)
+   * - VBN
      - 0.664
      - 0.715
-     - 0.621
+     - 0.622
    * - VBNC
-     - 0.947
-     - 0.967
-     - 0.925
+     - 0.948
+     - 0.966
+     - 0.929
    * - VBP
      - 0.534
-     - 0.263
-     - 0.799
+     - 0.265
+     - 0.796
    * - VBPC
-     - 0.287
-     - 0.078
-     - 0.535
-   * - VBPCL
-     - 0.701
-     - 0.423
-     - 0.979
+     - 0.717
+     - 0.438
+     - 0.995
 
-.. list-table:: Margins of cell 1 and the input buffer (V)
+.. list-table:: Lowest margins (V)
    :header-rows: 1
 
-   * - quantity
-     - code
+   * - device group
      - tt
      - ss_cold
      - ff_hot
-   * - photodiode reverse bias, VDD - IIN
-     - 128
-     - 0.518
-     - 0.712
-     - 0.344
-   * - buffer cascode, IIN - IN1
-     - 255
-     - 0.619
-     - 0.194
-     - 1.017
-   * - comparison node VC1
-     - 128
-     - 0.887
-     - 0.903
-     - 0.857
-   * - reference leg headroom, VDD - VC1
-     - 1
-     - 0.907
-     - 0.687
-     - 1.120
-   * - steering PMOS, VC1 - IN2
-     - 1
-     - 0.229
-     - 0.219
-     - 0.240
-   * - steering NMOS, OMIN1 - VC1
-     - 128
-     - 0.602
-     - 0.171
-     - 1.015
-   * - steering NMOS, OMIN1 - VC1
-     - 255
-     - 0.247
-     - 0.006
-     - 0.615
-   * - 2x mirror output, drain of the lower units
-     - 255
-     - 0.270
-     - 0.235
-     - 0.294
-   * - output mirror, VDD - P2
-     - 255
-     - 0.358
-     - 0.289
-     - 0.416
+   * - reference leg, lower device
+     - 0.202 (cell 1, code 0)
+     - 0.155 (cell 1, code 0)
+     - 0.243 (cell 1, code 0)
+   * - reference leg cascode
+     - 0.345
+     - 0.230
+     - 0.466
+   * - 2x mirror output, upper device
+     - 0.120 (cell 1, code 255)
+     - 0.115 (cell 1, code 255)
+     - 0.121 (cell 1, code 255)
+   * - 2x mirror output cascode
+     - 0.476
+     - 0.587
+     - 0.385
+   * - steering PMOS
+     - 0.133 (cell 1, code 0)
+     - 0.149 (cell 1, code 0)
+     - 0.123 (cell 1, code 0)
+   * - steering NMOS
+     - 0.381 (cell 2, code 0)
+     - 0.155 (cell 2, code 0)
+     - 0.629 (cell 2, code 0)
+   * - output-mirror diode device
+     - 0.213 (cell 2, code 127)
+     - 0.311 (cell 2, code 127)
+     - 0.126 (cell 2, code 127)
+   * - output-mirror output device
+     - 0.260 (cell 1, code 255)
+     - 0.337 (cell 1, code 255)
+     - 0.192 (cell 1, code 255)
+   * - output cascode
+     - 0.647
+     - 0.385
+     - 0.898
+   * - follower sink
+     - 0.469
+     - 0.217
+     - 0.716
+   * - standing-current sink, diode side
+     - 0.574
+     - 0.187
+     - 0.947
+   * - standing-current sink, output side
+     - 0.212 (cell 1, code 128)
+     - 0.328 (cell 1, code 128)
+     - 0.118 (cell 1, code 128)
+   * - OMIN - VC (plain voltage)
+     - 0.441 (cell 2, code 0)
+     - 0.203 (cell 2, code 0)
+     - 0.699 (cell 2, code 0)
 
-The comparator's trip point (about 0.89 V at tt, set by its L=8 input device) sits in the middle
-of the window between the next cell's input plus a margin and the output mirror's diode node. At tt
-the steering PMOS keeps 0.23 V at full current and the steering NMOS 0.25 V. At ss_cold the steering
-NMOS keeps 0.17 V at code 128 and none at code 255, where VC1 falls from 0.90 V to 0.77 V. The
-output mirror's diode drop at 10 uA grows to about 0.85 V at 1.62 V and -40 C while the next cell's
-input rises to 0.72 V, so the window closes there for any trip point. This is the failure that the
-plan predicted for ss_cold. It is listed in signoff/pending, and the fix is a level-shifted or
-standing-current output mirror.
+The comparison node sits at the comparator's trip point, 0.86 to 0.93 V. OMIN, the output mirror's
+diode node, stays at least 0.20 V above it in every cell at ss_cold, where the follower drop is
+smallest. The margin of the steering NMOS there is 0.155 V.

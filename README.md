@@ -9,13 +9,13 @@ difference |Iref - 2 Iin| to the next cell. The bit of a cell changes only where
 through zero, so a slow input moves one bit at a time.
 
 ```
-   VDD ──┬──────────────────────────────────────────────────────────────
+   VDD ──┬──────────────────────────────────────────────────────────────────────
          PD (1 pF)
-   IIN ──┴─ rgc_buffer ─ gain_mirror ─┬─ fold_cell ─ gain_mirror ─┬─ ... ─ cell 8 ─ dummy input
-                                      │   (cell 1)                │
-                           ref_leg ───┘      │          ref_leg ──┘
-                                         restorer ─ D7               restorer ─ D6 ...
-   IREF ─ bias_bank ─ VBN VBNC VBP VBPC VBPCL (to every block)
+   IIN ──┴─ rgc_buffer ─ gain_mirror_a ─┬─ fold_cell_a ─ gain_mirror_a ─┬─ fold_cell_b ─ ... ─ cell 8 ─ dummy input
+                          (Ib, 2 Ib)    │   (cell 1)      (cell 2)      │
+                                ref_leg ┘      │                ref_leg ┘      │
+                                           restorer ─ D7                   restorer ─ D6 ...
+   IREF ─ bias_bank ─ VBN VBNC VBP VBPC (to every block)
 ```
 
 ## Blocks
@@ -23,12 +23,15 @@ through zero, so a slow input moves one bit at a time.
 | block | view | function |
 |---|---|---|
 | rgc_buffer | xschem | low-Vt PMOS regulated cascode, holds IIN one source-gate drop below VDD |
-| bias_bank | xschem | cascoded NMOS diode for IREF and the gate lines VBN, VBNC, VBP, VBPC, VBPCL, each decoupled to its own rail |
-| ref_leg | xschem | cascoded PMOS copy of the 10 uA reference, one for each cell |
-| gain_mirror_a, _b, _c | xschem | high-swing cascoded 2x NMOS mirror in three grades (cells 1 and 2, 3 and 4, 5 to 8) |
-| fold_cell | xschem | NMOS comparator on a VBP current source with its compensation capacitor, low-Vt steering pair, cascoded low-Vt output mirror |
+| bias_bank | xschem | IREF into a stacked cascoded NMOS diode on an internal line VBR, a level-shifted PMOS diode for VBP, the gate lines VBN, VBNC, VBP and VBPC, each decoupled to its own rail, and a start-up path |
+| ref_leg | xschem | cascoded PMOS copy of the 10 uA reference, 9,800 um2 of gate, one for each cell |
+| gain_mirror_a, _b, _c | xschem | cascoded 2x NMOS mirror in three grades (cells 1 and 2, 3 and 4, 5 to 8); grades a and b carry a standing current Ib (2 and 1 uA) at the input from a PMOS array whose 2 Ib units cancel it at the output |
+| fold_cell_a, _b | xschem | NMOS comparator on a VBP current source with a 0.8 pF MIM capacitor, second comparator stage for the bit, low-Vt steering pair in a deep n-well pocket on the comparison node, level-shifted standard-Vt output mirror with an NMOS follower and a standing current removed by a matched sink; grade a (cell 1) has twice the output-mirror area of grade b (cells 2 to 8) |
 | restorer | xschem | two inverters that make a full-swing bit |
 | inufold | SPICE (spice/inufold.spice) | the whole chain |
+
+The sizes of the matched groups, their measured mismatch and the accuracy and speed sums are given in
+doc/accuracy.rst (Matching, speed and start-up).
 
 ## Ports
 
@@ -73,17 +76,15 @@ signoff/pending with its reason. Hand runs of the dcsweep bench are recorded in 
 repository. Only a final line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
 on the pending list in signoff/pending, which `make test` prints.
 
-    make          netlists every schematic and runs the whole chain at typical, printing the eight code centres
-    make test     runs what CI runs: the pytest suite, then signoff run signoff/inufold.toml
+    make             netlists every schematic and runs the whole chain at typical, printing the eight code centres
+    make test        runs what CI runs: the pytest suite, then signoff run signoff/inufold.toml
+    make BENCH       runs one bench at tt, or at another corner with CORNER=ss_cold
+    make crossings   runs loop, cellloop, startup and func at the four crossings of the ranges
 
-`make BENCH` (func, ripple, step, ramp, power, loop, cellloop, op, dcsweep, supplysweep) runs one
-bench at tt, and `make BENCH CORNER=ss_cold` at another corner. Schematics are netlisted into
-build/xschem with the kit's xschemrc. The dcsweep and supplysweep benches are the whole-chain DC
-sweeps. They are run by hand because they do not fit the CI time (Design failures, "DC sweep convergence"), and no row uses
-them, so `signoff run` leaves them out.
-
-A whole `.ci/run` took 14 to 18 minutes on eight cores. Under that load the ripple bench took 15 to
-18 minutes a corner, step 8 to 13, ramp 9, cellloop 6 to 10, func 3.5, power 1 and loop under 0.5.
+The benches that rows use are func, dc, supply, ripple, step, ramp, power, startup, loop and
+cellloop. op (margins at six codes), match (copy errors, run with `--samples`), speed (mirror
+settling) and bankstart (the bias bank from zero supply) are run by hand, and `signoff run` leaves
+them out. Schematics are netlisted into build/xschem with the kit's xschemrc.
 
 ## Layout of the repository
 
@@ -91,8 +92,8 @@ A whole `.ci/run` took 14 to 18 minutes on eight cores. Under that load the ripp
 |---|---|
 | xschem | leaf schematics |
 | spice | the chain |
-| benches | ngspice decks and the two loop-gain command benches |
+| benches | ngspice decks, the two loop-gain command benches and the crossings configuration |
 | inufold | Python measurement code that turns bench records into figures |
 | tests | pytest tests of the measurement code |
 | signoff | the configuration, the locked limits (copied unchanged) and the pending list |
-| doc | design review, design failures, operating points, hand-run results |
+| doc | design review, design failures, matching and speed (accuracy.rst), operating points, hand-run results |
