@@ -4,7 +4,8 @@
 
 * stair_factor lengthens every stair for the settling check (signoff sim --at stair_factor=2)
 .param stair_factor=1
-.param stair={160u * stair_factor}
+.param factor={stair_factor}
+.param stair={160u * factor}
 .csparam length={stair}
 .param lift=2.44140625n
 .param edge=0.5u
