@@ -48,27 +48,33 @@ The word equals the reflected binary Gray code of the input index with bits 6 to
 
 ## Results
 
-The figures below come from the CI run of `signoff run signoff/inufold.toml` (its spec/table.md and
-spec/values.csv), all on the schematic netlists with estimated wire loads. No layout is drawn yet. The
-last column names the bench and the corners that it ran.
+The figures below come from a run of `.ci/run` on a clean clone (`signoff run signoff/inufold.toml`,
+its spec/table.md and spec/values.csv). Every figure is on the schematic netlists with estimated wire
+loads, because no layout is drawn yet. The mismatch rows ran 20 samples at tt.
 
 | row | limit | tt | ss_cold | ff_hot | status | bench |
 |---|---|---|---|---|---|---|
 | function_typical: wrong codes at eight code centres | 0 | 0 | | | met | func |
-| function: wrong codes at eight code centres | 0 | 0 | 0 | 1 | missed at ff_hot | func |
-| missing_codes, gray_order, dnl | 0, 0, 0.9 LSB | | | | not run in CI | dcsweep, by hand |
-| missing_codes_mismatch (20 seeds) | 0 | | | | not run in CI | dcsweep, by hand |
-| supply_ripple: bit toggles | 0 | 0 | 24 | 6 | missed at ss_cold and ff_hot | ripple |
-| supply_shift | 0.25 LSB | | | | not run in CI | supplysweep, by hand |
-| step_settle | 15 us | 5.27 | 5.08 | 5.56 | met on the schematic (the core is not drawn) | step |
+| function: wrong codes at eight code centres | 0 | 0 | 0 | 0 | met | func |
+| missing_codes | 0 | 0 | 0 | 0 | met | dc |
+| gray_order | 0 | 0 | 0 | 0 | met | dc |
+| dnl | 0.9 LSB | 0.3125 | 0.375 | 0.3125 | met | dc |
+| missing_codes_mismatch (20 samples) | 0 | 1 in 8 samples (code 255) | | | missed | dc |
+| dnl_mismatch (20 samples, stretch) | 0.5 LSB | 0.4375 | | | met | dc |
+| supply_ripple: bit toggles | 0 | 0 | 2 | 0 | missed at ss_cold | ripple |
+| supply_shift | 0.25 LSB | 0.0625 | 0.0625 | 0.0625 | met | supply |
+| step_settle | 15 us | 10.97 | 11.42 | 12.02 | met on the schematic, the core is not drawn | step |
 | async_ramp: multi-bit changes | 0 | 0 | | | met | ramp |
-| supply_current | 900 uA | 226.5 | | | met | power |
-| buffer_loop: phase margin | 45 deg | 65.25 | 65.67 | 65.23 | met | loop |
-| cell_loop: phase margin | 45 deg | 58.73 | no unity crossing | 61.27 | missed at ss_cold | cellloop |
+| supply_current | 900 uA | 397.7 | | | met | power |
+| buffer_loop: phase margin | 45 deg | 65.33 | 65.60 | 65.21 | met | loop |
+| cell_loop: phase margin | 45 deg | 64.45 | 66.24 | 57.92 | met | cellloop |
+| startup: wrong codes | 0 | 0 | 0 | 0 | met | startup |
 | model_agreement, logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | | | | | not built | |
 
-The stretch rows dnl_mismatch and model_sine are not measured yet. Every row that is not met stands in
-signoff/pending with its reason. Hand runs of the dcsweep bench are recorded in Hand-run results.
+The stretch row model_sine is not measured. Every row that is not met stands in signoff/pending with
+its reason, as do the drawn core, the model, the capture logic, the planted faults and the datasheet.
+The corner crossings and the stair-length check are recorded in doc/results.rst. The spec check of
+that run took 26 minutes on eight cores, with the dc bench's 20 samples the largest share.
 
 ## Use
 
