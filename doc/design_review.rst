@@ -79,8 +79,9 @@ Each finding below held for the plan and changed it. No requirement or limit was
        budget limits it to about 127 pF at ff_hot, while at ss_cold the diode has only 0.12 V of
        overdrive, so 3 sigma of 128 h1 is 0.97 LSB.
      - major
-     - Not fixed yet. The mirror runs without a standing current at L=4, and its matching is open with
-       the mismatch rows. A level-shifted or standing-current mirror is the planned fix.
+     - Level-shifted standard-Vt output mirror of 1,408 um2 a side in cell 1, with a standing
+       current of 1 uA removed by a matched sink, so it moves as a small signal at code 128. Its
+       mismatch has not been run apart from the whole chain's 20 samples.
      - dc bench (missing_codes_mismatch), step bench at codes 129 and 160; listed in signoff/pending
    * - R2
      - A standard PMOS inverter load is about 0.3 V below threshold at ss_cold, so the comparator

@@ -199,3 +199,15 @@ threshold of 5 uA and D5 changes after 6 us. About a third of the 38 nA comes fr
 mirror (12.8 nA, doubled by cell 2) and the rest from cell 2's own. The likely cause is rectification
 of the ripple on the source-gate voltage of the PMOS output mirrors, whose gates follow VDD through
 their own capacitance while the follower holds them to OMIN. It is not fixed yet.
+
+Code 255 under mismatch
+-----------------------
+
+The dc bench with 20 samples at tt finds code 255 missing in 8 samples, and no other code missing in
+any. The nominal run puts every upper edge late. The edge into code 129 sits 0.22 LSB low and the
+error then rises steadily to +0.66 LSB at code 254, as if the residue that cell 1 passes through its
+output mirror above mid-scale were about 0.5 % short. The random full-scale error, 0.12 % at 1 sigma
+(0.3 LSB at code 255), then moves the edge of code 255 beyond 10 uA in a large share of samples. The
+block run of cell 1 measured only -0.15 % of output-mirror gain error at 7.5 uA, so the rest of the
+slope is not yet explained. The row is open.
+
