@@ -157,10 +157,6 @@ output resistance that the supply rejection needs (see Supply rejection).
      - 0.718
      - 0.438
      - 0.995
-   * - VBPCL
-     - 0.701
-     - 0.425
-     - 0.974
 
 Measured copy errors
 --------------------

@@ -25,8 +25,9 @@ Each finding below held for the plan and changed it. No requirement or limit was
      - The output mirror was neither cascoded nor budgeted. With its drain 0.7 V above its diode the
        gain error was 1.5 %, moving the centre of code 254 by about 0.9 LSB over the supply range.
      - blocking
-     - Cascoded output mirror, its gain h in every sum. Mirror L=4 and the cascode bias VBPCL at
-       0.70 V held h within 0.06 % from 7.5 to 10 uA at tt in a single-cell run with W=5 devices.
+     - Cascoded output mirror, its gain h in every sum. The first chain biased its cascode from a
+       line VBPCL. The second fold cell biases its output cascode inside the cell (finding 22), and
+       a block run of cell 1 gave h1 of -0.15 % at 7.5 uA at tt.
      - supply bench (supply_shift), func at code 224, dc (dnl)
    * - 3
      - The inverter's switching point followed each 100 mV ripple edge by about 50 mV, and 39 nA
