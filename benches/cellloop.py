@@ -260,17 +260,6 @@ def tagged(output, tag, width):
     return rows
 
 
-def read_injection(path, rows):
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        fail(f"{path.name}: {error}")
-    expected = rows or len(table)
-    if table.shape != (expected, 5) or expected < 2:
-        fail(f"{path.name}: unexpected shape {table.shape}")
-    return table[:, 0], table[:, 1] + 1j * table[:, 2], table[:, 3] + 1j * table[:, 4]
-
-
 def broken_netlist(netlist, cell, loop):
     broken = netlist
     for instance, terminal in LOOPS[loop]["instances"]:
@@ -296,12 +285,8 @@ def measure_loop(work, header, netlist, cell, loop, rows):
             check_conduction(direction, difference, pmos, nmos)
         except BenchError as error:
             fail(f"{cell} {loop}: {error}")
-        frequency, v_voltage, i_voltage = read_injection(work / f"voltage_{index}.txt", 0)
-        other, v_current, i_current = read_injection(work / f"current_{index}.txt", len(frequency))
-        if not np.allclose(frequency, other):
-            fail(f"{cell} {loop}: frequency grids differ at {direction} {difference * 1e9:.1f} nA")
         try:
-            gain = loopgain.tian(v_voltage, i_voltage, v_current, i_current)
+            frequency, gain = loopgain.injection_gain(work / f"voltage_{index}.txt", work / f"current_{index}.txt")
             phase_margin, _, _, _ = loopgain.margins(frequency, gain)
         except loopgain.LoopError as error:
             fail(f"{cell} {loop} {direction} {difference * 1e9:.1f} nA: {error}")

@@ -91,17 +91,6 @@ option noinit
 """
 
 
-def read_injection(path, rows):
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        fail(f"{path.name}: {error}")
-    expected = rows or len(table)
-    if table.shape != (expected, 5) or expected < 2:
-        fail(f"{path.name}: unexpected shape {table.shape}")
-    return table[:, 0], table[:, 1] + 1j * table[:, 2], table[:, 3] + 1j * table[:, 4]
-
-
 def main():
     header = environment("SIGNOFF_HEADER")
     netlist_path = environment("SIGNOFF_NETLIST")
@@ -145,12 +134,8 @@ def main():
 
     rows = []
     for index, current in enumerate(points):
-        frequency, v_voltage, i_voltage = read_injection(work / f"voltage_{index}.txt", 0)
-        other, v_current, i_current = read_injection(work / f"current_{index}.txt", len(frequency))
-        if not np.allclose(frequency, other):
-            fail(f"frequency grids differ at {current:.3g} A")
         try:
-            gain = loopgain.tian(v_voltage, i_voltage, v_current, i_current)
+            frequency, gain = loopgain.injection_gain(work / f"voltage_{index}.txt", work / f"current_{index}.txt")
             phase_margin, unity, gain_margin, _ = loopgain.margins(frequency, gain)
         except loopgain.LoopError as error:
             fail(f"at {current * 1e9:.1f} nA: {error}")

@@ -1,5 +1,6 @@
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -171,6 +172,27 @@ def tian(v_voltage, i_voltage, v_current, i_current):
     if not np.all(np.isfinite(gain)):
         raise LoopError("loop gain is not finite at some frequency")
     return gain
+
+
+def read_injection(path, rows=0):
+    path = Path(path)
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise LoopError(f"{path.name}: {error}") from None
+    expected = rows or len(table)
+    if table.shape != (expected, 5) or expected < 2:
+        raise LoopError(f"{path.name}: unexpected shape {table.shape}")
+    return table[:, 0], table[:, 1] + 1j * table[:, 2], table[:, 3] + 1j * table[:, 4]
+
+
+# the voltage run's frequency grid is the reference for the current run
+def injection_gain(voltage_path, current_path):
+    frequency, v_voltage, i_voltage = read_injection(voltage_path)
+    other, v_current, i_current = read_injection(current_path, len(frequency))
+    if not np.allclose(frequency, other):
+        raise LoopError(f"{Path(voltage_path).name} and {Path(current_path).name}: frequency grids differ")
+    return frequency, tian(v_voltage, i_voltage, v_current, i_current)
 
 
 def _interpolate(x, x0, x1, y0, y1):

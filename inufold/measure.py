@@ -348,13 +348,18 @@ def single_bit_steps(time, bits, supply):
     return int(np.count_nonzero(np.abs(np.diff(index_from_word(distinct))) == 1))
 
 
-def last_departure(time, values, instant, tolerance):
+def _series(time, values, what):
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.ndim != 1 or time.shape != values.shape or time.size < 2:
-        raise DataError("settling needs matching time and value arrays of two points or more")
+        raise DataError(f"{what} needs matching time and value arrays of two points or more")
     if np.any(np.diff(time) < 0):
         raise DataError("time axis goes backwards")
+    return time, values
+
+
+def last_departure(time, values, instant, tolerance):
+    time, values = _series(time, values, "settling")
     if not time[0] < instant <= time[-1]:
         raise DataError(f"instant {instant:g} s outside record {time[0]:g} to {time[-1]:g} s")
     if not tolerance > 0:
@@ -382,12 +387,7 @@ def code_errors(words_by_code):
 
 
 def window_average(time, values, start, end):
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
-        raise DataError("average needs matching time and value arrays of two points or more")
-    if np.any(np.diff(time) < 0):
-        raise DataError("time axis goes backwards")
+    time, values = _series(time, values, "average")
     _inside(time, start, end)
 
     inside = (time > start) & (time < end)

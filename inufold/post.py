@@ -14,6 +14,7 @@ STARTUP_RUNS = {0: "present", 20: "late"}
 STARTUP_CODES = (128, 32)
 BIAS_LINES = ("bias_vbn", "bias_vbnc", "bias_vbp", "bias_vbpc")
 BIAS_TOLERANCE = 1e-3
+STARTUP_SETTLE = 15e-6
 
 
 def read_points(path, kinds):
@@ -185,6 +186,9 @@ def startup(folder):
         # bias lines are judged up to the first read, before the input moves
         first, _, arrival = reads[0]
         settled = max(measure.last_departure(time, line, first, BIAS_TOLERANCE) for line in lines)
+        if first - settled < STARTUP_SETTLE:
+            raise DataError(f"{path}: bias lines settle {(first - settled) * 1e6:.1f} us before the read, "
+                            f"less than the {STARTUP_SETTLE * 1e6:.0f} us that the chain needs after them")
         figures.append((f"bias_settle_{name}_us", (settled - arrival) * 1e6))
     return [("code_errors", errors)] + figures
 

@@ -214,3 +214,42 @@ def test_bench_fails_without_environment(tmp_path):
     result = subprocess.run([sys.executable, "benches/loop.py"], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def write_injection(path, frequency, v, i):
+    rows = np.column_stack([frequency, v.real, v.imag, i.real, i.imag])
+    np.savetxt(path, rows)
+
+
+def test_injection_gain_matches_tian(tmp_path):
+    frequency = np.array([1e3, 1e4, 1e5])
+    v1 = np.array([0.9 + 0.1j, 0.7 + 0.2j, 0.5 + 0.3j])
+    i1 = np.array([1e-3 + 0j, 2e-3 + 1e-4j, 3e-3 + 2e-4j])
+    v2 = np.array([10.0 + 1j, 20.0 + 2j, 30.0 + 3j])
+    i2 = np.array([0.4 + 0j, 0.3 + 0.1j, 0.2 + 0.2j])
+    write_injection(tmp_path / "voltage.txt", frequency, v1, i1)
+    write_injection(tmp_path / "current.txt", frequency, v2, i2)
+    grid, gain = loopgain.injection_gain(tmp_path / "voltage.txt", tmp_path / "current.txt")
+    assert np.allclose(grid, frequency)
+    assert np.allclose(gain, loopgain.tian(v1, i1, v2, i2))
+
+
+def test_injection_gain_refuses_other_grids(tmp_path):
+    values = np.ones(3, dtype=complex)
+    write_injection(tmp_path / "voltage.txt", np.array([1e3, 1e4, 1e5]), values, values)
+    write_injection(tmp_path / "current.txt", np.array([1e3, 1e4, 2e5]), values, values)
+    with pytest.raises(LoopError, match="frequency grids differ"):
+        loopgain.injection_gain(tmp_path / "voltage.txt", tmp_path / "current.txt")
+
+
+@pytest.mark.parametrize("text", ["", "1 2 3\n4 5 6\n", "1 2 3 4 x\n2 2 3 4 5\n"])
+def test_read_injection_refuses_garbled_records(tmp_path, text):
+    path = tmp_path / "voltage.txt"
+    path.write_text(text)
+    with pytest.raises(LoopError):
+        loopgain.read_injection(path)
+
+
+def test_read_injection_refuses_missing_file(tmp_path):
+    with pytest.raises(LoopError):
+        loopgain.read_injection(tmp_path / "absent.txt")

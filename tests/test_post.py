@@ -251,7 +251,7 @@ def test_ramp_stuck_fails(tmp_path, monkeypatch, capsys):
     assert "0 single-bit steps" in error
 
 
-def write_startup(folder, slow_line, wrong=None):
+def write_startup(folder, slow_line, wrong=None, slow=12e-6):
     time = np.arange(0, 110e-6, 0.1e-6)
     points = []
     for delay in (0, 20):
@@ -261,7 +261,7 @@ def write_startup(folder, slow_line, wrong=None):
             words[time > arrival + 70e-6] = measure.ideal_word(33)
         lines = {}
         for name in ("vbn", "vbnc", "vbp", "vbpc"):
-            settled = arrival + (12e-6 if name == slow_line else 5e-6)
+            settled = arrival + (slow if name == slow_line else 5e-6)
             lines[f"bias_{name}"] = np.interp(time, [arrival, settled], [0.0, 0.9]) + 0.0005
         write_wrdata(folder / f"startup_{delay}.dat", {"time": time, **bit_columns(words), "v(vdd)": VDD, **lines})
         points += [f"{delay} 128 {arrival:.6e} {arrival + 59.5e-6:.6e}", f"{delay} 32 {arrival:.6e} {arrival + 85.5e-6:.6e}"]
@@ -277,6 +277,13 @@ def test_startup_figures(tmp_path, monkeypatch, capsys, slow_line):
     assert figures["word_late_32"] == str(measure.ideal_word(32))
     assert float(figures["bias_settle_present_us"]) == pytest.approx(12 * 0.899 / 0.9, rel=1e-3)
     assert float(figures["bias_settle_late_us"]) == pytest.approx(12 * 0.899 / 0.9, rel=1e-3)
+
+
+def test_startup_read_too_soon_after_the_bias_lines(tmp_path, monkeypatch, capsys):
+    write_startup(tmp_path, "vbp", slow=50e-6)
+    status, _, error = run("startup", tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert "before the read" in error
 
 
 def test_startup_wrong_code(tmp_path, monkeypatch, capsys):
