@@ -58,13 +58,13 @@ foreach code 0 1 127 128 254 255
     let lowest = margin
     set where = "cell 1, steer_n, code $code"
   end
-  let margin = abs(@m.xdut.xcore.xcell1.xmd1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xcell1.xmd1.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xcore.xcell1.xmd1b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xcell1.xmd1b.msky130_fd_pr__pfet_01v8[vdsat])
   echo "margin_c1_diode_drain_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 1, diode_drain, code $code"
   end
-  let margin = abs(@m.xdut.xcore.xcell1.xmo1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xcell1.xmo1.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xcore.xcell1.xmo1b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xcell1.xmo1b.msky130_fd_pr__pfet_01v8[vdsat])
   echo "margin_c1_output_drain_$code = $&margin"
   if margin < lowest
     let lowest = margin
@@ -138,13 +138,13 @@ foreach code 0 1 127 128 254 255
     let lowest = margin
     set where = "cell 2, steer_n, code $code"
   end
-  let margin = abs(@m.xdut.xcore.xcell2.xmd1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xcell2.xmd1.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xcore.xcell2.xmd1b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xcell2.xmd1b.msky130_fd_pr__pfet_01v8[vdsat])
   echo "margin_c2_diode_drain_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 2, diode_drain, code $code"
   end
-  let margin = abs(@m.xdut.xcore.xcell2.xmo1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xcell2.xmo1.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xcore.xcell2.xmo1b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xcell2.xmo1b.msky130_fd_pr__pfet_01v8[vdsat])
   echo "margin_c2_output_drain_$code = $&margin"
   if margin < lowest
     let lowest = margin
@@ -218,13 +218,13 @@ foreach code 0 1 127 128 254 255
     let lowest = margin
     set where = "cell 3, steer_n, code $code"
   end
-  let margin = abs(@m.xdut.xcore.xcell3.xmd1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xcell3.xmd1.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xcore.xcell3.xmd1b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xcell3.xmd1b.msky130_fd_pr__pfet_01v8[vdsat])
   echo "margin_c3_diode_drain_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 3, diode_drain, code $code"
   end
-  let margin = abs(@m.xdut.xcore.xcell3.xmo1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xcell3.xmo1.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xcore.xcell3.xmo1b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xcell3.xmo1b.msky130_fd_pr__pfet_01v8[vdsat])
   echo "margin_c3_output_drain_$code = $&margin"
   if margin < lowest
     let lowest = margin
@@ -298,13 +298,13 @@ foreach code 0 1 127 128 254 255
     let lowest = margin
     set where = "cell 4, steer_n, code $code"
   end
-  let margin = abs(@m.xdut.xcell4.xmd1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcell4.xmd1.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xcell4.xmd1b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcell4.xmd1b.msky130_fd_pr__pfet_01v8[vdsat])
   echo "margin_c4_diode_drain_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 4, diode_drain, code $code"
   end
-  let margin = abs(@m.xdut.xcell4.xmo1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcell4.xmo1.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xcell4.xmo1b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcell4.xmo1b.msky130_fd_pr__pfet_01v8[vdsat])
   echo "margin_c4_output_drain_$code = $&margin"
   if margin < lowest
     let lowest = margin
@@ -378,13 +378,13 @@ foreach code 0 1 127 128 254 255
     let lowest = margin
     set where = "cell 5, steer_n, code $code"
   end
-  let margin = abs(@m.xdut.xcell5.xmd1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcell5.xmd1.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xcell5.xmd1b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcell5.xmd1b.msky130_fd_pr__pfet_01v8[vdsat])
   echo "margin_c5_diode_drain_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 5, diode_drain, code $code"
   end
-  let margin = abs(@m.xdut.xcell5.xmo1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcell5.xmo1.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xcell5.xmo1b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcell5.xmo1b.msky130_fd_pr__pfet_01v8[vdsat])
   echo "margin_c5_output_drain_$code = $&margin"
   if margin < lowest
     let lowest = margin
@@ -458,13 +458,13 @@ foreach code 0 1 127 128 254 255
     let lowest = margin
     set where = "cell 6, steer_n, code $code"
   end
-  let margin = abs(@m.xdut.xcell6.xmd1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcell6.xmd1.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xcell6.xmd1b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcell6.xmd1b.msky130_fd_pr__pfet_01v8[vdsat])
   echo "margin_c6_diode_drain_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 6, diode_drain, code $code"
   end
-  let margin = abs(@m.xdut.xcell6.xmo1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcell6.xmo1.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xcell6.xmo1b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcell6.xmo1b.msky130_fd_pr__pfet_01v8[vdsat])
   echo "margin_c6_output_drain_$code = $&margin"
   if margin < lowest
     let lowest = margin
@@ -538,13 +538,13 @@ foreach code 0 1 127 128 254 255
     let lowest = margin
     set where = "cell 7, steer_n, code $code"
   end
-  let margin = abs(@m.xdut.xcell7.xmd1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcell7.xmd1.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xcell7.xmd1b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcell7.xmd1b.msky130_fd_pr__pfet_01v8[vdsat])
   echo "margin_c7_diode_drain_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 7, diode_drain, code $code"
   end
-  let margin = abs(@m.xdut.xcell7.xmo1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcell7.xmo1.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xcell7.xmo1b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcell7.xmo1b.msky130_fd_pr__pfet_01v8[vdsat])
   echo "margin_c7_output_drain_$code = $&margin"
   if margin < lowest
     let lowest = margin
@@ -618,13 +618,13 @@ foreach code 0 1 127 128 254 255
     let lowest = margin
     set where = "cell 8, steer_n, code $code"
   end
-  let margin = abs(@m.xdut.xcell8.xmd1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcell8.xmd1.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xcell8.xmd1b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcell8.xmd1b.msky130_fd_pr__pfet_01v8[vdsat])
   echo "margin_c8_diode_drain_$code = $&margin"
   if margin < lowest
     let lowest = margin
     set where = "cell 8, diode_drain, code $code"
   end
-  let margin = abs(@m.xdut.xcell8.xmo1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcell8.xmo1.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xcell8.xmo1b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcell8.xmo1b.msky130_fd_pr__pfet_01v8[vdsat])
   echo "margin_c8_output_drain_$code = $&margin"
   if margin < lowest
     let lowest = margin

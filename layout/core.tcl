@@ -651,6 +651,25 @@ proc cells_rails {width height} {
     }
 }
 
+# recorded lines of two nets closer than the metal spacing
+set ::cells_errors 0
+proc cells_check {name} {
+    set count [llength $::cells_lines]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $::cells_lines $i] net layer x1 y1 x2 y2
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $::cells_lines $j] other layer2 u1 v1 u2 v2
+            if {$net eq $other || $layer ne $layer2} {
+                continue
+            }
+            if {max($u1 - $x2, $x1 - $u2, $v1 - $y2, $y1 - $v2) < 0.14} {
+                puts stderr "$name: $net and $other on $layer near [format %.2f $x1] [format %.2f $y1]"
+                incr ::cells_errors
+            }
+        }
+    }
+}
+
 # a fresh cell in memory, never the copy saved by an earlier run
 proc cells_start {name} {
     if {[cellname list exists $name] ne "0"} {
@@ -824,8 +843,8 @@ proc cells_fold {name sizes} {
     set pocket_tap [expr {$steer_n_x + [cells_mos_width $steer_n] + 0.3}]
     set pocket_right [expr {$pocket_tap + 1.67}]
     set load_x [expr {$pocket_right + 5.0}]
-    set mirror_x 1.0
-    set mirror_right [expr {$mirror_x + 10 * $mirror_l + 11 * 0.29}]
+    set mirror_x 2.0              ;# drains clear of the VDD ties rising from row 2
+    set mirror_right [expr {$mirror_x + 18 * $mirror_l + 19 * 0.29}]
     set resistor_x [expr {$mirror_right + 1.3}]
 
     # capacitor plan: a top band under the VDD strap, the third below the first
@@ -1044,22 +1063,23 @@ proc cells_fold {name sizes} {
     cells_gate $second_p [cells_finger_middle $second_p 0] V VBP
     cells_gate $inverter_pd [cells_column $inverter_pd 0] L VB
 
-    # output mirror in common centroid rows, dummies at the ends
+    # output mirror in common centroid rows of two-finger stacks, dummies at the ends;
+    # columns 1 5 9 13 17 are VDD, 3 7 11 15 drains, the rest stack middles
     paint_box nwell 0 $well $width $height
     cells_tap n $mirror_x [expr {$well + 0.3}] $mirror_right [expr {$well + 0.77}] 0
     set patterns {{OMIN P2 P2 OMIN} {P2 OMIN OMIN P2}}
     set first {}
     for {set r 0} {$r < $rows} {incr r} {
         set y [expr {$ym + $r * $row_pitch}]
-        set row [cells_mos p $mirror_x $y $mirror_w $mirror_l 10 bottom none]
-        set gate [cells_gatebar $row 1 8]
-        foreach finger {0 9} column {0 10} {
+        set row [cells_mos p $mirror_x $y $mirror_w $mirror_l 18 bottom none]
+        set gate [cells_gatebar $row 1 16]
+        foreach finger {0 17} column {0 18} {
             lassign [cells_gatebar $row $finger $finger] gx1 gy1 gx2 gy2
             set cx [cells_column $row $column]
             paint_box li [expr {min($gx1, $cx - 0.085)}] $gy1 [expr {max($gx2, $cx + 0.085)}] $gy2
             cells_mcon [expr {$cx - 0.085}] [expr {($gy1 + $gy2) / 2.0 - 0.085}] [expr {$cx + 0.085}] [expr {($gy1 + $gy2) / 2.0 + 0.085}]
         }
-        foreach column {1 3 5 7 9} {
+        foreach column {1 5 9 13 17} {
             if {$r == $rows - 1} {
                 cells_strap $row $column [expr {$height - 1.0}]
             } else {
@@ -1072,7 +1092,7 @@ proc cells_fold {name sizes} {
         if {$r < $rows - 1} {
             cells_tap n $mirror_x [expr {$y + $mirror_w + 0.3}] $mirror_right [expr {$y + $mirror_w + 0.77}] 0
         }
-        foreach column {2 4 6 8} net [lindex $patterns [expr {$r % 2}]] {
+        foreach column {3 7 11 15} net [lindex $patterns [expr {$r % 2}]] {
             if {$r == 0} {
                 cells_tie $row $column U $net
             } else {
@@ -1088,9 +1108,23 @@ proc cells_fold {name sizes} {
                 cells_reach U $net $slot
             }
         }
+        # stack middles of a side joined across the row on met2, clear of the Z line
+        foreach side {OMIN P2} level {0.55 0.8} {
+            set middles {}
+            foreach column {3 7 11 15} net [lindex $patterns [expr {$r % 2}]] {
+                if {$net eq $side} {
+                    lappend middles [cells_column $row [expr {$column - 1}]] [cells_column $row [expr {$column + 1}]]
+                }
+            }
+            set my [expr {$y + $level * $mirror_w}]
+            foreach mx $middles {
+                cells_drop $mx $my
+            }
+            cells_hline $side-middle-$r $my [tcl::mathfunc::min {*}$middles] [tcl::mathfunc::max {*}$middles]
+        }
         if {$r == 0} {
             set gate_fingers {}
-            foreach finger {2 6 3 5 1 7 4 8} {
+            foreach finger {3 11 5 9 1 13 7 15} {
                 set gx [cells_finger_middle $row $finger]
                 if {[llength $gate_fingers] < 2 && [cells_free G $gx [cells_track_y U G] $y]} {
                     lappend gate_fingers $finger
@@ -1111,7 +1145,7 @@ proc cells_fold {name sizes} {
             dict set first gate $gate
         }
     }
-    foreach column {0 10} {
+    foreach column {0 18} {
         set cx [cells_column $first $column]
         cells_vline VDD $cx [cells_track_y U VDD] [expr {$height - 1.0}]
         cells_drop $cx [cells_track_y U VDD]
@@ -1188,6 +1222,7 @@ proc cells_fold {name sizes} {
     cells_tracks L {VBN VBNC KD KO G VCAS OUT VC VS VB VO} {VBN left VBNC left OUT right VC right VO right} $width
     cells_tracks U {G OMIN P2 VDD}
     cells_tracks V {VBP} {VBP right} $width
+    cells_check $name
     cells_finish $name
 }
 
@@ -1201,11 +1236,11 @@ proc draw_fold_cell_b {} {
     set inverter_p {2 0.5 1}
     set steer_p {10 1 6}          ;# W60
     set steer_n {10 0.5 2}
-    set mirror {22 8 2}           ;# W44 a device, one row D O O D
-    set follower {7.5 2 1}
+    set mirror {22 4 2}           ;# W44 a device, two L=4 in series, one row D O O D
+    set follower {10 2 1}
     set follower_sink {10 4 3}    ;# W30
     set cascode {10 1 12}         ;# W120, as tall as the steering pair
-    set cascode_bias {5 1 3}      ;# W15
+    set cascode_bias {1.7 1 3}    ;# W5.1, narrow to keep the footprint
     set standing {2 8 1}
     set standing_cascode {1 1 1}
     set output_cascode 0
@@ -1225,11 +1260,11 @@ proc draw_fold_cell_a {} {
     set inverter_p {2 0.5 1}
     set steer_p {10 1 6}          ;# W60
     set steer_n {10 0.5 2}
-    set mirror {22 8 4}           ;# W88 a device, rows D O O D and O D D O
-    set follower {7.5 2 2}        ;# W15
+    set mirror {22 4 4}           ;# W88 a device, two L=4 in series, rows D O O D and O D D O
+    set follower {10 2 2}         ;# W20
     set follower_sink {15 4 4}    ;# W60
     set cascode {10 1 12}         ;# W120, as tall as the steering pair
-    set cascode_bias {5 1 6}      ;# W30
+    set cascode_bias {2.5 1 6}    ;# W15, narrow to keep the footprint
     set standing {10 20 1}
     set standing_cascode {2 1 1}
     set output_cascode 1
@@ -1841,7 +1876,7 @@ set y [expr {$upper(VBPC) - 10.0}]
 core_port VBPC m3 [expr {$left(VBPC) - $half(VBPC)}] $y [expr {$left(VBPC) + $half(VBPC)}] [expr {$y + 1.0}]
 
 # no GDS while two nets come too close
-set errors [core_check]
+set errors [expr {[core_check] + $::cells_errors}]
 puts "inufold_core: [format %.1f [expr {$core_x1 - $core_x0}]] x [format %.1f [expr {$core_y1 - $core_y0}]] um, $errors spacing errors"
 if {$errors == 0} {
     save inufold_core

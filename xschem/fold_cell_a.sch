@@ -64,36 +64,36 @@ C {devices/lab_pin.sym} 1580 400 0 0 {name=l32 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 1620 430 0 1 {name=l33 sig_type=std_logic lab=VO}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l34 sig_type=std_logic lab=VDD}
 T {twice MNI for a mid-rail threshold} 1580 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MD1 L=8 W=88 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MD1T L=4 W=88 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 570 0 1 {name=l37 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l38 sig_type=std_logic lab=G}
-C {devices/lab_pin.sym} 220 630 0 1 {name=l39 sig_type=std_logic lab=OMIN}
+C {devices/lab_pin.sym} 220 630 0 1 {name=l39 sig_type=std_logic lab=DM1}
 C {devices/lab_pin.sym} 220 600 0 1 {name=l40 sig_type=std_logic lab=VDD}
-T {two of a side, 1,400 um2 a side for 0.1 % at 10 uA} 180 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MD2 L=8 W=88 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {two of a side, 1,400 um2 a side for 0.1 % at 10 uA; two L=4 in series, a quarter of the L=8 output conductance} 180 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MD2T L=4 W=88 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l41 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l42 sig_type=std_logic lab=G}
-C {devices/lab_pin.sym} 420 630 0 1 {name=l43 sig_type=std_logic lab=OMIN}
+C {devices/lab_pin.sym} 420 630 0 1 {name=l43 sig_type=std_logic lab=DM2}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l44 sig_type=std_logic lab=VDD}
 T {matches MD1} 380 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MO1 L=8 W=88 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MO1T L=4 W=88 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 570 0 1 {name=l45 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l46 sig_type=std_logic lab=G}
-C {devices/lab_pin.sym} 620 630 0 1 {name=l47 sig_type=std_logic lab=P2}
+C {devices/lab_pin.sym} 620 630 0 1 {name=l47 sig_type=std_logic lab=OM1}
 C {devices/lab_pin.sym} 620 600 0 1 {name=l48 sig_type=std_logic lab=VDD}
 T {output side, matches MD1} 580 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MO2 L=8 W=88 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MO2T L=4 W=88 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l50 sig_type=std_logic lab=G}
-C {devices/lab_pin.sym} 820 630 0 1 {name=l51 sig_type=std_logic lab=P2}
+C {devices/lab_pin.sym} 820 630 0 1 {name=l51 sig_type=std_logic lab=OM2}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l52 sig_type=std_logic lab=VDD}
 T {matches MD1} 780 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MF L=2 W=15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MF L=2 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 570 0 1 {name=l53 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l54 sig_type=std_logic lab=OMIN}
 C {devices/lab_pin.sym} 1020 630 0 1 {name=l55 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1020 600 0 1 {name=l56 sig_type=std_logic lab=G}
-T {own p-well on G, 30 uA against 17 pF of mirror gates, drop near 0.78 V at ss_cold} 980 645 0 0 0.2 0.2 {}
+T {own p-well on G, 30 uA against 17 pF of mirror gates; 10 um fingers for the diode's drain margin at ff_hot} 980 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MFS L=4 W=60 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l57 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l58 sig_type=std_logic lab=VBN}
@@ -123,12 +123,12 @@ C {devices/lab_pin.sym} 380 800 0 0 {name=l71 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 420 830 0 1 {name=l72 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 420 800 0 1 {name=l73 sig_type=std_logic lab=P2}
 T {output cascode, low Vt for headroom under OMIN} 380 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 800 0 0 {name=MQR L=1 W=30 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 800 0 0 {name=MQR L=1 W=15 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 770 0 1 {name=l74 sig_type=std_logic lab=OMIN}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l75 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 620 830 0 1 {name=l76 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 620 800 0 1 {name=l77 sig_type=std_logic lab=OMIN}
-T {carries the standing current at MQ density of 4 uA, puts P2 near OMIN} 580 845 0 0 0.2 0.2 {}
+T {carries the standing current at the density of MQ at 8 uA, puts P2 at OMIN near full scale} 580 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MKD L=20 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 770 0 1 {name=l78 sig_type=std_logic lab=KD}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l79 sig_type=std_logic lab=VBN}
@@ -153,3 +153,27 @@ C {devices/lab_pin.sym} 1380 800 0 0 {name=l91 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 1420 830 0 1 {name=l92 sig_type=std_logic lab=KO}
 C {devices/lab_pin.sym} 1420 800 0 1 {name=l93 sig_type=std_logic lab=VSS}
 T {matches MKDC} 1380 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=MD1B L=4 W=88 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 970 0 1 {name=l94 sig_type=std_logic lab=DM1}
+C {devices/lab_pin.sym} 180 1000 0 0 {name=l95 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 220 1030 0 1 {name=l96 sig_type=std_logic lab=OMIN}
+C {devices/lab_pin.sym} 220 1000 0 1 {name=l97 sig_type=std_logic lab=VDD}
+T {in series with MD1T, drain side} 180 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MD2B L=4 W=88 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 970 0 1 {name=l98 sig_type=std_logic lab=DM2}
+C {devices/lab_pin.sym} 380 1000 0 0 {name=l99 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 420 1030 0 1 {name=l100 sig_type=std_logic lab=OMIN}
+C {devices/lab_pin.sym} 420 1000 0 1 {name=l101 sig_type=std_logic lab=VDD}
+T {in series with MD2T, drain side} 380 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MO1B L=4 W=88 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 970 0 1 {name=l102 sig_type=std_logic lab=OM1}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l103 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 620 1030 0 1 {name=l104 sig_type=std_logic lab=P2}
+C {devices/lab_pin.sym} 620 1000 0 1 {name=l105 sig_type=std_logic lab=VDD}
+T {in series with MO1T, drain side} 580 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1000 0 0 {name=MO2B L=4 W=88 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 970 0 1 {name=l106 sig_type=std_logic lab=OM2}
+C {devices/lab_pin.sym} 780 1000 0 0 {name=l107 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 820 1030 0 1 {name=l108 sig_type=std_logic lab=P2}
+C {devices/lab_pin.sym} 820 1000 0 1 {name=l109 sig_type=std_logic lab=VDD}
+T {in series with MO2T, drain side} 780 1045 0 0 0.2 0.2 {}
