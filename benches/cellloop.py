@@ -1,6 +1,3 @@
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -8,6 +5,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from inufold import loopgain  # noqa: E402
+from inufold.bench import SPICEINIT, Bench  # noqa: E402
 
 CELLS = ("fold_cell_a", "fold_cell_b")
 REFERENCE = 10e-6
@@ -18,7 +16,6 @@ TRIP_COARSE = (4.7e-6, 5.3e-6, 20e-9)
 TRIP_FINE = (20e-9, 0.5e-9)
 AC_SWEEP = "dec 20 1 10g"
 RIPPLE_STEP = 0.1
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 # pocket junction and wire estimates of an undrawn cell
 CELL_LOADS = """xdw 0 vc sky130_fd_pr__model__parasitic__diode_ps2dn area=190 perim=55
@@ -42,16 +39,9 @@ class BenchError(Exception):
     pass
 
 
-def fail(message):
-    print(f"cellloop: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"{name} is not set")
-    return value
+BENCH = Bench("cellloop")
+fail = BENCH.fail
+environment = BENCH.environment
 
 
 def differences():
@@ -240,15 +230,7 @@ echo "coupling $&coupling"
 
 def run(work, name, text):
     (work / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (work / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        fail(f"ngspice exited with {result.returncode}, see {name}.log")
-    errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.I)]
-    if errors:
-        fail(f"{name}: {errors[0].strip()}")
-    return result.stdout
+    return BENCH.ngspice(work, name)
 
 
 def tagged(output, tag, width):

@@ -1,7 +1,4 @@
 import math
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,6 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from inufold import loopgain  # noqa: E402
+from inufold.bench import SPICEINIT, Bench  # noqa: E402
 
 CELL = "rgc_buffer"
 CASCODE = "xmcas"
@@ -18,19 +16,11 @@ FIRST_CURRENT = 20e-9
 LAST_CURRENT = 10e-6
 POINTS_PER_DECADE = 6
 AC_SWEEP = "dec 20 1 10g"
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
-def fail(message):
-    print(f"loop: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"{name} is not set")
-    return value
+BENCH = Bench("loop")
+fail = BENCH.fail
+environment = BENCH.environment
 
 
 def currents():
@@ -116,16 +106,10 @@ def main():
     for stale in list(work.glob("voltage_*.txt")) + list(work.glob("current_*.txt")):
         stale.unlink()
 
-    result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=work, capture_output=True, text=True)
-    (work / "loop.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        fail(f"ngspice exited with {result.returncode}, see loop.log")
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if re.match(r"\s*error", line, re.I)]
-    if errors:
-        fail(f"ngspice: {errors[0].strip()}")
+    output = BENCH.ngspice(work, "loop")
 
     operating = {}
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         words = line.split()
         if words[:1] == ["operating"] and len(words) == 7:
             operating[int(words[1])] = [float(word) for word in words[2:]]

@@ -793,6 +793,26 @@ proc draw_restorer {} {
     cells_finish restorer
 }
 
+# low-Vt PMOS in its own well tied to its source, sources up to channel U,
+# drains down to channel L, gate to VCAS at the fingers listed
+proc cells_well_pmos {x y2 tap2 size source drain gates} {
+    set device [cells_mos plvt $x $y2 {*}$size bottom]
+    lassign [dict get $device diffusion] x1 y1 x2 y2d
+    paint_box nwell [expr {$x1 - 0.5}] [expr {$y2 - 0.6}] [expr {$x2 + 0.5}] [expr {$tap2 + 0.77}]
+    cells_tap n $x1 $tap2 $x2 [expr {$tap2 + 0.47}]
+    set columns [llength [dict get $device columns]]
+    for {set j 0} {$j < $columns} {incr j} {
+        if {$j % 2 == 0} {
+            cells_tie $device $j U $source
+        } else {
+            cells_tie $device $j L $drain
+        }
+    }
+    foreach finger $gates {
+        cells_gate $device [cells_finger_middle $device $finger] L VCAS
+    }
+}
+
 # fold cell of either grade
 proc cells_fold {name sizes} {
     dict for {key value} $sizes {
@@ -980,36 +1000,9 @@ proc cells_fold {name sizes} {
     cells_reach L G $link
     cells_reach U G $link
 
-    # cascode bias in its well at OMIN
-    set bias [cells_mos plvt $bias_x $y2 {*}$cascode_bias bottom]
-    lassign [dict get $bias diffusion] bx1 by1 bx2 by2
-    paint_box nwell [expr {$bx1 - 0.5}] [expr {$y2 - 0.6}] [expr {$bx2 + 0.5}] [expr {$tap2 + 0.77}]
-    cells_tap n $bx1 $tap2 $bx2 [expr {$tap2 + 0.47}]
-    set columns [llength [dict get $bias columns]]
-    for {set j 0} {$j < $columns} {incr j} {
-        if {$j % 2 == 0} {
-            cells_tie $bias $j U OMIN
-        } else {
-            cells_tie $bias $j L VCAS
-        }
-    }
-    cells_gate $bias [cells_finger_middle $bias 0] L VCAS
-
-    # output cascode in its well at P2
-    set cascode_device [cells_mos plvt $cascode_x $y2 {*}$cascode bottom]
-    lassign [dict get $cascode_device diffusion] qx1 qy1 qx2 qy2
-    paint_box nwell [expr {$qx1 - 0.5}] [expr {$y2 - 0.6}] [expr {$qx2 + 0.5}] [expr {$tap2 + 0.77}]
-    cells_tap n $qx1 $tap2 $qx2 [expr {$tap2 + 0.47}]
-    set columns [llength [dict get $cascode_device columns]]
-    for {set j 0} {$j < $columns} {incr j} {
-        if {$j % 2 == 0} {
-            cells_tie $cascode_device $j U P2
-        } else {
-            cells_tie $cascode_device $j L OUT
-        }
-    }
-    cells_gate $cascode_device [cells_finger_middle $cascode_device 0] L VCAS
-    cells_gate $cascode_device [cells_finger_middle $cascode_device end] L VCAS
+    # cascode bias in its well at OMIN, output cascode in its well at P2
+    cells_well_pmos $bias_x $y2 $tap2 $cascode_bias OMIN VCAS {0}
+    cells_well_pmos $cascode_x $y2 $tap2 $cascode P2 OUT {0 end}
 
     # steering pair in one pocket at VC
     cells_pocket $pocket_left $pocket_bottom $pocket_right $pocket_top
