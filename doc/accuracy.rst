@@ -470,6 +470,14 @@ terms h belong to the fold cell and are not included.
      - 0.45 LSB
      - missed, before h1 and leakage
 
+The output-mirror terms were measured afterwards with the fold bench (benches/fold.sp, schematic,
+tt, 20 samples), each cell loaded by the next mirror. The output-current error at 10 uA has a
+deviation of 33 nA in grade a (0.33 %) and 35 nA in grade b (0.35 %); at zero input it is 8 and
+13 nA, the standing current and its sink. With 128 h1 = 0.42, 64 h2 = 0.23, 32 h3 = 0.11 and
+16 h4 to 2 h7 = 0.06 LSB the code 255 sum is 0.61 LSB at 1 sigma and 1.8 LSB at 3 sigma. The dc
+bench with 20 samples on the extracted core measures 0.68 LSB at code 254 (Design failures,
+"Code 255 under mismatch").
+
 The code 0 and mid-scale sums are within budget. The code 255 and code 224 sums miss because of
 the full-scale error f, which needs about 0.07 % at 1 sigma. Most of it is the gain of cell 1's
 mirror. A mirror at gm/Id 14 cannot run denser, because its diode is the input of cell 2 and must

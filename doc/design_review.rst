@@ -27,7 +27,10 @@ Each finding below held for the plan and changed it. No requirement or limit was
      - blocking
      - Cascoded output mirror, its gain h in every sum. The first chain biased its cascode from a
        line VBPCL. The second fold cell biases its output cascode inside the cell (finding 22), and
-       a block run of cell 1 gave h1 of -0.15 % at 7.5 uA at tt.
+       a block run of cell 1 gave h1 of -0.15 % at 7.5 uA at tt. The mirror devices are now two
+       L=4 in series and the cascode bias puts P2 at OMIN near full scale; the fold bench
+       (schematic, tt) puts the output-current error of cell 1 within -0.3 to +3.1 nA from -10 to
+       +10 uA.
      - supply bench (supply_shift), func at code 224, dc (dnl)
    * - 3
      - The inverter's switching point followed each 100 mV ripple edge by about 50 mV, and 39 nA
@@ -81,8 +84,9 @@ Each finding below held for the plan and changed it. No requirement or limit was
        overdrive, so 3 sigma of 128 h1 is 0.97 LSB.
      - major
      - Level-shifted standard-Vt output mirror of 1,408 um2 a side in cell 1, with a standing
-       current of 1 uA removed by a matched sink, so it moves as a small signal at code 128. Its
-       mismatch has not been run apart from the whole chain's 20 samples.
+       current of 1 uA removed by a matched sink, so it moves as a small signal at code 128. The
+       fold bench with 20 samples gives its output-current error at 10 uA a deviation of 0.33 %,
+       so 3 sigma of 128 h1 is 1.3 LSB.
      - dc bench (missing_codes_mismatch), step bench at codes 129 and 160; listed in signoff/pending
    * - R2
      - A standard PMOS inverter load is about 0.3 V below threshold at ss_cold, so the comparator

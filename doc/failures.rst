@@ -206,7 +206,10 @@ because the source-gate voltage of the VBP line averages 0.11 mV above its value
 follows VDD within 0.1 mV. This is rectification in the bias bank, a full-scale error of about
 +0.1 % under ripple. It is not fixed. With the L=4 mirrors the input of cell 3 kept 27 nA above its
 trip and the ripple bench counted no toggle at any corner, but that change was not taken. The CI run
-with the drawn core counts 2 toggles at ss_cold (codes 127 and 224).
+with the first drawn core counted 2 toggles at ss_cold (codes 127 and 224). With the stacked output
+mirror (Code 255 under mismatch), whose errors are as small as those of the L=4 mirrors, the ripple
+bench counts no toggle at any corner in ``signoff run signoff/inufold.toml``. The rectification in
+the bias bank remains.
 
 Code 255 under mismatch
 -----------------------
@@ -250,10 +253,34 @@ Attempts, each with its 20-sample dc run at tt:
      - up to +0.59 LSB (code 255)
      - 5
      - taken for the core's function; the nominal slope is unchanged
+   * - each output-mirror device two L=4 in series of the same area, MQR narrowed (grade a W=15,
+       grade b W=5.1) so that P2 meets OMIN near full scale, extracted core
+     - -0.22 to +0.03 LSB
+     - 4
+     - taken
 
-Two L=4 devices in series in place of each L=8 device would keep the L=8 deviation at an output
-conductance of 1.4 % a volt, and four in series at twice the area give 0.17 %. Either adds devices
-to the drawn fold cells and has not been tried. The row stays open with 5 of 20 samples.
+The stacked devices keep the area and so the random deviation of the L=8 devices, at a quarter of
+their output conductance. The fold bench (benches/fold.sp, schematic, tt, with the wider follower
+of the next note) puts the output-current error of a grade a cell within -0.3 to +3.1 nA from -10
+to +10 uA, against -22.0 to +9.8 nA before, and of a grade b cell within -8.4 to -4.5 nA, against
+-27.5 to +0.3 nA. At ss_cold and ff_hot the ranges are -1.2 to +1.5 and +0.7 to +5.9 nA (grade a)
+and -13.0 to -9.1 and -5.3 to -0.7 nA (grade b), leaving aside the point at zero input where the
+steering pair hands over. The nominal
+edges of the extracted chain now sit within -0.22 to +0.03 LSB at tt, and code 255 begins at
+-0.03 LSB (dc bench of ``signoff run signoff/inufold.toml``).
+
+Code 255 is still missing in 4 of 20 samples, because the random part dominates. Over the 20
+samples of the same run the edge errors have a spread (1 sigma) of 0.19 to 0.35 LSB in the lower
+half, and in the upper half it grows from 0.23 LSB at code 128 to 0.68 LSB at code 254, so it is
+carried by the output mirrors. The fold bench with 20 samples at tt gives the output-current error at
+10 uA a spread of 33 nA in grade a (0.33 %, 8 nA of it the standing current's sink) and 35 nA in
+grade b. Referred to the input that is 0.43 LSB at code 255 from cell 1 and 0.23 LSB from cell 2.
+No missing code in 20 samples with a margin of three sigma needs a spread near 0.3 LSB at code 254,
+so about a fifth of the present mismatch variance: some five times the matched area of the output
+mirrors, 2x mirrors and legs of cells 1 to 3, which by the block areas would take the drawn core
+from 0.26 mm2 to about 1 mm2 and redraw it. A stronger inversion in the same area (L four times
+longer) would lower gm/Id by about 40 % by hand estimate, but also OMIN by about 0.15 V at ss_cold,
+where OMIN - VC keeps 0.20 V. Neither was tried, and the row stays open with 4 of 20 samples.
 
 Reference legs against the bank's diode
 ---------------------------------------
@@ -278,3 +305,24 @@ parallel fingers are now merged into one device with their finger count (layout/
 leaves 130 transistors, and func takes 77 s. A first merge let Magic read the core as a hierarchy
 of blocks and missed wires joined only where two blocks overlap, so func read codes 32 and 64
 wrong. The core is now flattened before extraction.
+
+Output-mirror drain on a supply tie
+-----------------------------------
+
+The first drawing of the stacked output mirror failed LVS: in fold cell 1, OMIN was joined to VDD.
+The narrower row of L=4 fingers put a drain column of the first mirror row on the same x as a VDD
+tie that rises from the row of devices below it to channel U, and the two metal 1 lines overlapped.
+Magic's DRC sees no error in a short, and the script's spacing check covered only the wires
+of the core's assembly. The mirror row now starts at x = 2.0 um, and the script checks every wire
+that it records inside a fold cell against the wires of other nets, with no GDS written while two
+come closer than 0.14 um.
+
+Diode margin of the stacked output mirror
+-----------------------------------------
+
+With each output-mirror device two L=4 in series, the op bench (schematic) gave the drain-side
+device of the diode 0.085 V of margin at ff_hot in every grade b cell and 0.094 V in cell 1, where
+the L=8 device had kept 0.126 V. It carries only the standing current there, in weak inversion,
+and its drain-source voltage was 0.142 V, under five thermal voltages at 85 C. The follower's fingers
+are now 10 um in place of 7.5 um, which lowers its gate-source drop by about 28 mV, and the margin is
+0.113 V. OMIN - VC at ss_cold falls from 0.20 to 0.18 V.

@@ -65,7 +65,8 @@ orientation. The standing-current units lie in one row, in the order unit 2, uni
 dummies. The three reference legs are interleaved in five rows (123, 231, 321, 312, 123), so that
 the mean position of each leg is the centre of the array. The output mirror of each fold cell is a
 row of diode and output fingers in the order diode, output, output, diode, and fold cell 1 has a
-second row in reverse order. Each steering pair sits in one deep n-well pocket tied to its VC, and
+second row in reverse order. Each device of the output mirror is two L=4 fingers in series on one
+diffusion, and the middles of a side's stacks in a row are joined on metal 2. Each steering pair sits in one deep n-well pocket tied to its VC, and
 the follower in a pocket of its own tied to G.
 
 Fingers are at most about 28 um wide, because every point of a diffusion must lie within 15 um of
@@ -88,19 +89,19 @@ gives the results below.
    * - drc (KLayout deck and Magic's full rules)
      - no violation
    * - lvs
-     - 146 devices and 14 ports match
+     - 158 devices and 14 ports match
    * - pex
-     - 17,478 fF of wiring capacitance, no resistance
+     - 17,710 fF of wiring capacitance, no resistance
    * - corefunc, upper three bits at eight code centres
      - 0 wrong at tt, ss_cold and ff_hot
 
 The netlist that both configurations simulate is made by layout/extract.tcl and layout/fingers.py:
 Magic extracts the flattened core with its capacitance, and equal parallel fingers are then merged
-into one device with nf fingers, its width and junctions the sums of theirs. The 508 drawn
-transistors become 130. The kit's mismatch terms read the whole width and area, so a merged device
-has the mismatch of its fingers together. Unmerged, the core made the func bench at tt take 230 s
-against 61 s on the schematic; merged, it takes 77 s. signoff checks that this netlist matches the
-schematic and holds Magic's capacitance.
+into one device with nf fingers, its width and junctions the sums of theirs. The 540 drawn
+transistors become 140. The kit's mismatch terms read the whole width and area, so a merged device
+has the mismatch of its fingers together. Unmerged, the core of the first drawing made the func
+bench at tt take 230 s against 61 s on the schematic; merged, it took 77 s. signoff checks that
+this netlist matches the schematic and holds Magic's capacitance.
 
 The capacitance from VDD to each comparison node in the extraction is 3.09 fF (VC1), 3.04 fF (VC2)
 and 3.28 fF (VC3), against 20 fF. The wiring adds at most 0.2 fF of it. Each node also sees 6 to

@@ -1,8 +1,8 @@
 Hand-run results
 ================
 
-These runs are made by hand, outside CI, and are recorded here with the command that made them. All
-are on the schematic netlists with estimated wire loads.
+These runs are made by hand, outside CI, and are recorded here with the command that made them and
+the netlist that they ran on.
 
 Corner crossings
 ----------------
@@ -24,29 +24,30 @@ the whole chain.
      - func code_errors
    * - ss, -40 C, 1.98 V, high R and C
      - 65.22
-     - 66.76
+     - 68.22
      - 0
      - 0
    * - ff, 85 C, 1.62 V, low R and C
      - 65.28
-     - 57.77
+     - 63.45
      - 0
      - 0
    * - ss, -40 C, 1.62 V, low R and C
-     - 65.60
-     - 57.35
+     - 65.57
+     - 62.92
      - 0
      - 0
    * - ff, 85 C, 1.98 V, high R and C
-     - 65.21
-     - 68.05
+     - 65.22
+     - 69.22
      - 0
      - 0
 
 Every block works at every crossing, and each of these rows is met there. The lowest margins that
 the loop bench prints at the crossings are 0.24 V on the buffer cascode and 0.25 V on its sink (ss,
 -40 C, 1.62 V, low R and C), and 0.29 V of photodiode bias (ff, 85 C). The bias lines settle within
-68 us of the reference's arrival.
+73 us of the reference's arrival. These figures come from the run with the drawn core and the
+stacked output mirror; func and startup simulate the extracted core.
 
 Stair length of the dc bench
 ----------------------------
@@ -54,7 +55,9 @@ Stair length of the dc bench
 The dc and supply benches read the chain on a staircase of 4,097 stairs of 160 us at every corner.
 The stair length was checked by running dc once more with every stair doubled,
 ``signoff sim signoff/inufold.toml dc --corner tt,ss_cold,ff_hot --samples 0 --at stair_factor=2``,
-and comparing the word at each stair with the 160 us run of the same chain.
+and comparing the word at each stair with the 160 us run of the same chain. Both runs were made on
+the schematic chain with estimated wire loads, before the core was drawn, and were not repeated
+on the extracted core.
 
 .. list-table:: dc with 160 us and 320 us stairs
    :header-rows: 1

@@ -1057,7 +1057,7 @@ proc cells_fold {name sizes} {
     cells_gate $inverter_pd [cells_column $inverter_pd 0] L VB
 
     # output mirror in common centroid rows of two-finger stacks, dummies at the ends;
-    # columns 1 5 9 13 17 are VDD, 3 7 11 15 drains, the rest stack middles
+    # columns 0 1 5 9 13 17 18 are VDD, 3 7 11 15 drains, even ones from 2 to 16 stack middles
     paint_box nwell 0 $well $width $height
     cells_tap n $mirror_x [expr {$well + 0.3}] $mirror_right [expr {$well + 0.77}] 0
     set patterns {{OMIN P2 P2 OMIN} {P2 OMIN OMIN P2}}

@@ -26,7 +26,7 @@ through zero, so a slow input moves one bit at a time.
 | bias_bank | xschem | IREF into a stacked cascoded NMOS diode on an internal line VBR, a level-shifted PMOS diode for VBP, the gate lines VBN, VBNC, VBP and VBPC, each decoupled to its own rail, and a start-up path |
 | ref_leg | xschem | cascoded PMOS copy of the 10 uA reference, 9,800 um2 of gate, one for each cell |
 | gain_mirror_a, _b, _c | xschem | cascoded 2x NMOS mirror in three grades (cells 1 and 2, 3 and 4, 5 to 8); grades a and b carry a standing current Ib (2 and 1 uA) at the input from a PMOS array whose 2 Ib units cancel it at the output |
-| fold_cell_a, _b | xschem | NMOS comparator on a VBP current source with a 0.8 pF MIM capacitor, second comparator stage for the bit, low-Vt steering pair in a deep n-well pocket on the comparison node, level-shifted standard-Vt output mirror with an NMOS follower and a standing current removed by a matched sink; grade a (cell 1) has twice the output-mirror area of grade b (cells 2 to 8) |
+| fold_cell_a, _b | xschem | NMOS comparator on a VBP current source with a 0.8 pF MIM capacitor, second comparator stage for the bit, low-Vt steering pair in a deep n-well pocket on the comparison node, level-shifted standard-Vt output mirror, each device two L=4 in series, with an NMOS follower and a standing current removed by a matched sink; grade a (cell 1) has twice the output-mirror area of grade b (cells 2 to 8) |
 | restorer | xschem | two inverters that make a full-swing bit |
 | inufold_core | Magic Tcl (layout/core.tcl), SPICE (spice/inufold_core.spice) | cells 1 to 3 with their reference legs, drawn and extracted; every chain bench simulates its extraction |
 | inufold | SPICE (spice/inufold.spice) | the whole chain |
@@ -63,27 +63,27 @@ mismatch rows ran 20 samples at tt.
 | function: wrong codes at eight code centres | 0 | 0 | 0 | 0 | met | func |
 | missing_codes | 0 | 0 | 0 | 0 | met | dc |
 | gray_order | 0 | 0 | 0 | 0 | met | dc |
-| dnl | 0.9 LSB | 0.3125 | 0.3125 | 0.3125 | met | dc |
-| missing_codes_mismatch (20 samples) | 0 | 1 in 5 samples (code 255) | | | missed | dc |
-| dnl_mismatch (20 samples, stretch) | 0.5 LSB | 0.8125 | | | missed (stretch) | dc |
-| supply_ripple: bit toggles | 0 | 0 | 2 | 0 | missed at ss_cold | ripple |
+| dnl | 0.9 LSB | 0.125 | 0.1875 | 0.125 | met | dc |
+| missing_codes_mismatch (20 samples) | 0 | 1 in 4 samples (code 255) | | | missed | dc |
+| dnl_mismatch (20 samples, stretch) | 0.5 LSB | 0.5625 | | | missed (stretch) | dc |
+| supply_ripple: bit toggles | 0 | 0 | 0 | 0 | met | ripple |
 | supply_shift | 0.25 LSB | 0.0625 | 0.0625 | 0.0625 | met | supply |
-| step_settle, core extracted | 15 us | 10.27 | 10.25 | 12.72 | met | step |
+| step_settle, core extracted | 15 us | 9.59 | 8.95 | 11.03 | met | step |
 | async_ramp: multi-bit changes | 0 | 0 | | | met | ramp |
-| supply_current | 900 uA | 388.97 | | | met | power |
+| supply_current | 900 uA | 395.37 | | | met | power |
 | buffer_loop: phase margin | 45 deg | 65.34 | 65.57 | 65.22 | met | loop |
-| cell_loop: phase margin | 45 deg | 64.28 | 67.68 | 57.75 | met | cellloop |
+| cell_loop: phase margin | 45 deg | 67.59 | 67.68 | 63.64 | met | cellloop |
 | startup: wrong codes | 0 | 0 | 0 | 0 | met | startup |
 | inufold_core function: wrong upper three bits, extracted core | 0 | 0 | 0 | 0 | met | corefunc |
 | model_agreement, logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | | | | | not built | |
 
-cellloop and loop judge the schematic blocks alone. The core passes DRC and LVS (146 devices and 14
+cellloop and loop judge the schematic blocks alone. The core passes DRC and LVS (158 devices and 14
 ports) in signoff/inufold_core.toml. The stretch row model_sine is not measured. Every row that is
 not met stands in signoff/pending with its reason, as do the model, the capture logic, the planted
 faults and the datasheet. The corner crossings and the stair-length check are recorded in
-doc/results.rst; they were run on the schematic core and were not repeated with the drawn one. The
-spec check of the chain took 33 minutes on eight cores, with the dc bench's 20 samples the largest
-share.
+doc/results.rst; the crossings were run with the drawn core, the stair-length check on the schematic
+chain before it was drawn. The spec check of the chain took 31 minutes on eight cores, with the dc
+bench's 20 samples the largest share.
 
 ## Use
 
@@ -100,7 +100,8 @@ on the pending list in signoff/pending, which `make test` prints.
 
 The benches that rows use are func, dc, supply, ripple, step, ramp, power, startup, loop and
 cellloop, and corefunc for the core alone. op (margins at six codes), match (copy errors, run with
-`--samples`), speed (mirror settling) and bankstart (the bias bank from zero supply) are run by hand,
+`--samples`), speed (mirror settling), bankstart (the bias bank from zero supply) and fold (the
+output-current error of each fold-cell grade against its input) are run by hand,
 and `signoff run` leaves them out; op probes devices inside the core and runs with `--schematic`.
 Schematics are netlisted into build/xschem with the kit's xschemrc, and the core is drawn and
 extracted into build/layout with Magic.
