@@ -258,6 +258,10 @@ Attempts, each with its 20-sample dc run at tt:
      - -0.22 to +0.03 LSB
      - 4
      - taken
+   * - the same with every output-mirror device four times as wide, schematic core
+     - -0.22 to +0.03 LSB
+     - 1, as the schematic core without the change
+     - not taken: the follower loops keep 26 degrees at ff_hot, under the cell_loop row's 45
 
 The stacked devices keep the area and so the random deviation of the L=8 devices, at a quarter of
 their output conductance. The fold bench (benches/fold.sp, schematic, tt, with the wider follower
@@ -265,9 +269,9 @@ of the next note) puts the output-current error of a grade a cell within -0.3 to
 to +10 uA, against -22.0 to +9.8 nA before, and of a grade b cell within -8.4 to -4.5 nA, against
 -27.5 to +0.3 nA. At ss_cold and ff_hot the ranges are -1.2 to +1.5 and +0.7 to +5.9 nA (grade a)
 and -13.0 to -9.1 and -5.3 to -0.7 nA (grade b), leaving aside the point at zero input where the
-steering pair hands over. The nominal
-edges of the extracted chain now sit within -0.22 to +0.03 LSB at tt, and code 255 begins at
--0.03 LSB (dc bench of ``signoff run signoff/inufold.toml``).
+steering pair hands over. The nominal edges of the extracted chain now sit within -0.22 to
++0.03 LSB at tt, and code 255 begins at -0.03 LSB (dc bench of ``signoff run
+signoff/inufold.toml``).
 
 Code 255 is still missing in 4 of 20 samples, because the random part dominates. Over the 20
 samples of the same run the edge errors have a spread (1 sigma) of 0.19 to 0.35 LSB in the lower
@@ -280,7 +284,18 @@ so about a fifth of the present mismatch variance: some five times the matched a
 mirrors, 2x mirrors and legs of cells 1 to 3, which by the block areas would take the drawn core
 from 0.26 mm2 to about 1 mm2 and redraw it. A stronger inversion in the same area (L four times
 longer) would lower gm/Id by about 40 % by hand estimate, but also OMIN by about 0.15 V at ss_cold,
-where OMIN - VC keeps 0.20 V. Neither was tried, and the row stays open with 4 of 20 samples.
+where OMIN - VC keeps 0.18 V. A stronger inversion was not tried.
+
+The last attempt of the table measured the lever of the output mirrors alone, on the schematic core,
+whose devices draw other random values than the extracted one: the dc bench with 20 samples at tt
+(``--schematic``) misses code 255 in 1 sample (sample 14, whose edge into code 254 sits 1.53 LSB
+late) and its spread at code 254 is 0.64 LSB. With every output-mirror device four times as wide,
+the spread at code 254 falls to 0.47 LSB and that edge of sample 14 to 0.97 LSB, which still puts
+code 255 beyond 10 uA. The cellloop bench at ff_hot then gives the follower loops 26 and 27 degrees,
+because the loop was compensated for a quarter of that gate capacitance, and the step bench 12.1 us.
+Four times the area of the output mirrors alone does not close the row, and with the rest of the
+matched area it would take the core to about 1 mm2 with a new follower compensation. The row stays
+open with 4 of 20 samples.
 
 Reference legs against the bank's diode
 ---------------------------------------
