@@ -12,7 +12,8 @@ CROSSING_BENCHES := loop cellloop startup func
 
 .PHONY: all netlists layout test crossings clean op $(BENCHES)
 
-all: netlists
+# func simulates the extracted core, so the core is drawn first
+all: netlists layout
 	signoff sim $(CONFIG) func --corner tt
 
 netlists: $(NETLISTS) build/core/inufold_core.spice

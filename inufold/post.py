@@ -9,6 +9,7 @@ from inufold import measure
 from inufold.measure import BITS, CODE_CENTRES, DataError
 
 SUPPLIES = ("1.62", "1.80", "1.98")
+SUPPLY_TOLERANCE = 0.01
 RAMP_STEPS = 64
 STARTUP_RUNS = {0: "present", 20: "late"}
 STARTUP_CODES = (128, 32)
@@ -75,9 +76,13 @@ def transient(path, supply="vdd", bits=BITS):
     return time, levels, vdd
 
 
-def sweep(path):
+def sweep(path, supply=None):
     columns = measure.read_wrdata(path)
     current, *levels, vdd = measure.select(columns, ("input_current", *BITS, "vdd"), path)
+    if supply is not None:
+        worst = float(np.max(np.abs(vdd - supply)))
+        if worst > SUPPLY_TOLERANCE:
+            raise DataError(f"{path}: supply departs from its label {supply} V by {worst:.4g} V")
     indices = measure.index_from_word(measure.words_from_bits(levels, vdd))
     return current, indices
 
@@ -129,7 +134,7 @@ def supply(folder):
     edges = {}
     figures = []
     for level in SUPPLIES:
-        current, indices = sweep(folder / f"supply_{level}.dat")
+        current, indices = sweep(folder / f"supply_{level}" / f"supply_{level}.dat", float(level))
         edges[level] = measure.transition_currents(current, indices)
         figures.append((f"missing_codes_{level.replace('.', 'v')}", len(measure.missing_codes(indices))))
     shift, worst_code = measure.code_centre_shift(edges)
@@ -218,7 +223,6 @@ BENCHES = {
     "func": func,
     "corefunc": corefunc,
     "dc": dc,
-    "supply": supply,
     "ripple": ripple,
     "step": step,
     "ramp": ramp,

@@ -35,7 +35,7 @@ def run(bench, folder, monkeypatch, capsys):
     return status, figures, captured.err
 
 
-def write_sweep(path, changes=None):
+def write_sweep(path, changes=None, vdd=VDD):
     widths = np.full(256, 39.0625e-9)
     for code, width in (changes or {}).items():
         widths[code] = width
@@ -43,7 +43,7 @@ def write_sweep(path, changes=None):
     current = np.arange(4097) * 2.44140625e-9
     words = measure.ideal_word(np.searchsorted(edges, current, side="right"))
     write_wrdata(path, {"time": (np.arange(4097) + 1) * 80e-6, "input_current": current,
-                        **bit_columns(words), "v(vdd)": VDD})
+                        **bit_columns(words, vdd), "v(vdd)": vdd})
 
 
 def test_func_counts_wrong_code(tmp_path, monkeypatch, capsys):
@@ -131,25 +131,42 @@ def test_startup_points_as_ngspice_writes_them():
     assert rows[2][2:] == (pytest.approx(20e-6), pytest.approx(79.5e-6))
 
 
-def test_supply_shift(tmp_path, monkeypatch, capsys):
-    write_sweep(tmp_path / "supply_1.62.dat")
-    write_sweep(tmp_path / "supply_1.80.dat", {99: 48.828125e-9, 101: 29.296875e-9})
-    write_sweep(tmp_path / "supply_1.98.dat", {20: 34.1796875e-9, 21: 43.9453125e-9})
-    status, figures, _ = run("supply", tmp_path, monkeypatch, capsys)
-    assert status == 0
-    assert float(figures["shift_lsb"]) == pytest.approx(0.25, abs=0.07)
-    assert figures["shift_code"] == "100"
-    assert figures["missing_codes_1v62"] == "0"
-    assert figures["missing_codes_1v98"] == "0"
+def write_supply(folder, level, changes=None, vdd=None):
+    (folder / f"supply_{level}").mkdir(exist_ok=True)
+    write_sweep(folder / f"supply_{level}" / f"supply_{level}.dat", changes, float(level) if vdd is None else vdd)
 
 
-def test_supply_missing_sweep(tmp_path, monkeypatch, capsys):
-    write_sweep(tmp_path / "supply_1.62.dat")
-    write_sweep(tmp_path / "supply_1.80.dat")
-    status, figures, error = run("supply", tmp_path, monkeypatch, capsys)
-    assert status == 1
-    assert figures == {}
-    assert "supply_1.98.dat" in error
+def test_supply_shift(tmp_path):
+    write_supply(tmp_path, "1.62")
+    write_supply(tmp_path, "1.80", {99: 48.828125e-9, 101: 29.296875e-9})
+    write_supply(tmp_path, "1.98", {20: 34.1796875e-9, 21: 43.9453125e-9})
+    figures = dict(post.supply(tmp_path))
+    assert figures["shift_lsb"] == pytest.approx(0.25, abs=0.07)
+    assert figures["shift_code"] == 100
+    assert figures["missing_codes_1v62"] == 0
+    assert figures["missing_codes_1v98"] == 0
+
+
+def test_supply_missing_sweep(tmp_path):
+    write_supply(tmp_path, "1.62")
+    write_supply(tmp_path, "1.80")
+    with pytest.raises(measure.DataError, match="supply_1.98.dat"):
+        post.supply(tmp_path)
+
+
+# a failed alter leaves every sweep at one supply, which would read as no shift
+@pytest.mark.parametrize("level", ["1.62", "1.98"])
+def test_supply_off_its_label(tmp_path, level):
+    for label in post.SUPPLIES:
+        write_supply(tmp_path, label, vdd=1.8 if label == level else None)
+    with pytest.raises(measure.DataError, match=f"supply_{level}.dat: supply departs from its label {float(level)} V"):
+        post.supply(tmp_path)
+
+
+def test_supply_within_its_label(tmp_path):
+    for label in post.SUPPLIES:
+        write_supply(tmp_path, label, vdd=float(label) - 0.4e-3)
+    assert dict(post.supply(tmp_path))["shift_lsb"] == 0
 
 
 @pytest.mark.parametrize("slow", [32, 127])
