@@ -77,7 +77,8 @@ Each finding below held for the plan and changed it. No requirement or limit was
      - major
      - A two-bit valid register cleared by reset keeps ``stable`` low during reset and two clocks
        after it.
-     - capture logic, not built yet (listed in signoff/pending)
+     - logic bench (logic_bench checks ``stable`` low in reset and for two clocks after release,
+       logic_reset); the planted logic fault
    * - R1
      - Cell 1's output mirror cannot both match and settle. With a standing current the 6 us turn-on
        budget limits it to about 127 pF at ff_hot, while at ss_cold the diode has only 0.12 V of
@@ -190,7 +191,7 @@ to 25 below held and changed the design. No requirement or limit was eased.
      - The follower loop of the level-shifted output mirror kept about 7 degrees at 10 uA.
      - blocking
      - Standing current through the output mirror removed by a matched sink, series RZ and MIM
-       capacitor on the mirror gates, follower of 30 uA in cell 1 and 15 uA in cells 2 to 8.
+       capacitor from OMIN to VDD, follower of 30 uA in cell 1 and 15 uA in cells 2 to 8.
      - cellloop prints the follower loop of both grades from 20 nA to 10 uA at every corner
    * - 22
      - With a cascode on the diode side OMIN cannot reach VC + 0.25 V at ss_cold.
@@ -215,3 +216,100 @@ to 25 below held and changed the design. No requirement or limit was eased.
      - Staircase of 4,097 stairs of 160 us, read at each stair's end. The stair length was checked
        by doubling at each corner (Hand-run results).
      - dc, supply
+
+Review of the chain closed at the corners
+-----------------------------------------
+
+The landed chain and its drawn core were reviewed on a clean clone's sign-off run, its bench records,
+the layout and its extraction, with a pair Monte Carlo of the kit's devices. Findings 26 to 31 and 36
+change the circuit or the drawing and belong to the change that resizes and redraws the core. They
+stand in signoff/pending until then. No requirement or limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 26
+     - Code 255 is missing in 4 of 20 samples, only as an end-of-range error. The edge of code 254
+       spreads by 0.70 LSB at 1 sigma, and with every output mirror perfect it would still spread
+       by 0.35 LSB, so output-mirror area alone cannot close the row.
+     - blocking
+     - The model of errors and noise draws 10,000 chains from block sigmas and sets the allocation
+       of area and inversion level for the resized core (Error and noise model). The 100-sample
+       block runs settle whether the mean shift of the top edges is a draw.
+     - model bench (edge_254_sigma_lsb, miss_likelihood_20), dc bench with 20 samples
+       (missing_codes_mismatch); resized core pending
+   * - 27
+     - The three reference legs draw VDD through one narrow metal-1 spine, 0.5 to 1.2 mV below the
+       strap by hand estimate, about 0.9 % less leg current. The capacitance-only extraction cannot
+       see it.
+     - blocking
+     - Wide supply straps with a via stack on every row, under 20 uV between leg sources, shown once
+       by a hand-run resistance extraction.
+     - redrawn core, pending (signoff/pending, leg_supply_drop)
+   * - 28
+     - Cells 4 to 8 and the cell loop bench load VC with 3 fF while the drawn cells measure 94 to
+       105 fF.
+     - major
+     - VC estimates from the drawn cells with the pocket counted once, the loop of every grade at
+       its real load.
+     - resized core, pending (signoff/pending, vc_estimates)
+   * - 29
+     - A static input one stair above the edge of code 255 toggles D0 15 times at tt and 6 times at
+       ss_cold. No bench holds an input beside an edge.
+     - major
+     - Loop fixed at its cause, and a held-edge bench (edge) beside edges 253 to 255 and 32, 64,
+       128 and 192 as a row of the project's own.
+     - resized core, pending (signoff/pending, edge)
+   * - 30
+     - The op bench omits the comparator loads, the mirror input cascode, the standing-current
+       units, MQR, the follower and the bias bank, and never ran at the crossings.
+     - major
+     - Every group and the bank printed at three corners and four crossings, MSC saturated.
+     - resized core, pending (signoff/pending, op_coverage)
+   * - 31
+     - The grade b standing-current sinks are W=2 L=8 and give 13 of the 35 nA output error at zero
+       input.
+     - major
+     - Sinks four to eight times larger, booked in the sums.
+     - resized core, pending (signoff/pending, standing_sinks)
+   * - 32
+     - ``make`` failed on a fresh clone, because ``all`` never drew the core.
+     - major
+     - ``all`` draws and extracts the core before it runs func.
+     - ``make`` on a clean clone with an empty HOME
+   * - 33
+     - CI took 32.6 minutes, its tail three supply sweeps run one after another in each corner.
+     - major
+     - The supply bench runs its three levels as three one-thread ngspice runs side by side.
+     - CI wall time in the README
+   * - 34
+     - supply_shift reads one stair (0.0625 LSB) at every corner, and a record at the wrong supply
+       was never refused.
+     - minor
+     - A record whose supply departs from its label by more than 10 mV fails the bench. The figure
+       is stated as bounded by the stair.
+     - supply bench; tests/test_post.py
+   * - 35
+     - The generated tables call every chain row "schematic", though every chain run holds the
+       extracted core.
+     - minor
+     - The README and the datasheet state each row's netlist.
+     - README results, datasheet
+   * - 36
+     - The layout script is 1,878 lines with its own channel router and spacing check, hides failed
+       saves by closing stdin, and fails when asked for four times the output-mirror rows.
+     - major
+     - One short Tcl file a drawn block and a short assembly, saves with writeall.
+     - redrawn core, pending (signoff/pending, layout_script)
+   * - 37
+     - The record of finding 21 placed the follower's zero resistor and capacitor on the mirror
+       gates.
+     - minor
+     - Record corrected. RZ and the MIM capacitors run from OMIN to VDD, as the netlist has them.
+     - reading of this table and fold_cell_a
