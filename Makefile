@@ -10,7 +10,7 @@ PYTHON ?= python3
 CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives
 CROSSING_BENCHES := loop cellloop startup func
 
-.PHONY: all netlists layout test crossings clean op $(BENCHES)
+.PHONY: all netlists layout test crossings clean op capture logic flow $(BENCHES)
 
 all: netlists
 	signoff sim $(CONFIG) func --corner tt
@@ -53,6 +53,13 @@ $(BENCHES): netlists layout
 # op probes devices by their schematic names inside the core
 op: netlists
 	signoff sim $(CONFIG) op --schematic --corner $(or $(CORNER),tt)
+
+# capture logic: its Icarus benches and the stock flow, which runs in build/flow
+logic flow:
+	signoff sim $(CONFIG) $@ --corner tt
+
+capture:
+	flow/run.sh build/flow
 
 # shortest bench of each block at the crossings of the ranges, run by hand
 crossings: netlists layout

@@ -77,7 +77,8 @@ Each finding below held for the plan and changed it. No requirement or limit was
      - major
      - A two-bit valid register cleared by reset keeps ``stable`` low during reset and two clocks
        after it.
-     - capture logic, not built yet (listed in signoff/pending)
+     - logic bench (logic_bench checks ``stable`` in reset and after each release, with the input at
+       the reset word at release), logic_reset
    * - R1
      - Cell 1's output mirror cannot both match and settle. With a standing current the 6 us turn-on
        budget limits it to about 127 pF at ff_hot, while at ss_cold the diode has only 0.12 V of

@@ -28,6 +28,7 @@ through zero, so a slow input moves one bit at a time.
 | gain_mirror_a, _b, _c | xschem | cascoded 2x NMOS mirror in three grades (cells 1 and 2, 3 and 4, 5 to 8); grades a and b carry a standing current Ib (2 and 1 uA) at the input from a PMOS array whose 2 Ib units cancel it at the output |
 | fold_cell_a, _b | xschem | NMOS comparator on a VBP current source with a 0.8 pF MIM capacitor, second comparator stage for the bit, low-Vt steering pair in a deep n-well pocket on the comparison node, level-shifted standard-Vt output mirror, each device two L=4 in series, with an NMOS follower and a standing current removed by a matched sink; grade a (cell 1) has twice the output-mirror area of grade b (cells 2 to 8) |
 | restorer | xschem | two inverters that make a full-swing bit |
+| capture | SystemVerilog (rtl/capture.sv) | host-side logic: two flip-flop ranks on the host clock, Gray-to-binary decoder and a stable flag, described in doc/capture.rst |
 | inufold_core | Magic Tcl (layout/core.tcl), SPICE (spice/inufold_core.spice) | cells 1 to 3 with their reference legs, drawn and extracted; every chain bench simulates its extraction |
 | inufold | SPICE (spice/inufold.spice) | the whole chain |
 
@@ -75,12 +76,20 @@ mismatch rows ran 20 samples at tt.
 | cell_loop: phase margin | 45 deg | 67.59 | 67.68 | 63.64 | met | cellloop |
 | startup: wrong codes | 0 | 0 | 0 | 0 | met | startup |
 | inufold_core function: wrong upper three bits, extracted core | 0 | 0 | 0 | 0 | met | corefunc |
-| model_agreement, logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | | | | | not built | |
+| logic_bench: self-checking bench failures, capture logic in Icarus | 0 | 0 | | | met | logic |
+| logic_reset: unknown outputs about reset, in Icarus | 0 | 0 | | | met | logic |
+| flow_violations: routing and DRC violations after the stock flow | 0 | 0 | | | met | flow |
+| slack_slow: worst setup and hold slack at the slow corner, 5 % derate | 0 ns | 0.4459 | | | met | flow |
+| slack_fast: worst setup and hold slack at the fast corner, 5 % derate | 0 ns | 0.0967 | | | met | flow |
+| model_agreement | | | | | not built | |
 
 cellloop and loop judge the schematic blocks alone. The core passes DRC and LVS (158 devices and 14
 ports) in signoff/inufold_core.toml. The stretch row model_sine is not measured. Every row that is
-not met stands in signoff/pending with its reason, as do the model, the capture logic, the planted
-faults and the datasheet. The corner crossings and the stair-length check are recorded in
+not met stands in signoff/pending with its reason, as do the model, the planted circuit and layout
+faults and the datasheet. The capture rows come from `signoff sim` of the logic and flow benches alone
+(12 s and 71 s); the logic bench drives the capture logic with the model's words, so it runs only
+where inufold/model.py is present. The flow runs its own slow and fast corners, so these rows stand
+in the tt column. The corner crossings and the stair-length check are recorded in
 doc/results.rst; the crossings were run with the drawn core, the stair-length check on the schematic
 chain before it was drawn. The spec check of the chain took 31 minutes on eight cores, with the dc
 bench's 20 samples the largest share.
@@ -97,9 +106,12 @@ on the pending list in signoff/pending, which `make test` prints.
     make BENCH       runs one bench at tt, or at another corner with CORNER=ss_cold
     make crossings   runs loop, cellloop, startup and func at the four crossings of the ranges
     make layout      draws the core of cells 1 to 3 with Magic into build/layout/inufold_core.gds
+    make logic       runs the capture logic's Icarus benches
+    make flow        runs the capture logic through the stock OpenROAD flow and reads its slack and violations
+    make capture     runs the flow alone, in build/flow
 
-The benches that rows use are func, dc, supply, ripple, step, ramp, power, startup, loop and
-cellloop, and corefunc for the core alone. op (margins at six codes), match (copy errors, run with
+The benches that rows use are func, dc, supply, ripple, step, ramp, power, startup, loop,
+cellloop, logic and flow, and corefunc for the core alone. op (margins at six codes), match (copy errors, run with
 `--samples`), speed (mirror settling), bankstart (the bias bank from zero supply) and fold (the
 output-current error of each fold-cell grade against its input) are run by hand,
 and `signoff run` leaves them out; op probes devices inside the core and runs with `--schematic`.
@@ -113,8 +125,10 @@ extracted into build/layout with Magic.
 | xschem | leaf schematics |
 | spice | the chain |
 | layout | the drawn core in one Magic Tcl script, its extraction script, the finger merge and the script that draws its picture in doc |
-| benches | ngspice decks, the two loop-gain command benches and the crossings configuration |
+| benches | ngspice decks, the two loop-gain command benches, the capture logic's Icarus testbench and its logic and flow benches, and the crossings configuration |
+| rtl | the capture logic |
+| flow | the capture logic's flow script, flow configuration and constraints |
 | inufold | Python measurement code that turns bench records into figures |
-| tests | pytest tests of the measurement code |
+| tests | pytest tests of the measurement code, and the planted faults |
 | signoff | the configuration, the locked limits (copied unchanged) and the pending list |
-| doc | design review, design failures, matching and speed (accuracy.rst), operating points, hand-run results |
+| doc | design review, design failures, matching and speed (accuracy.rst), operating points, hand-run results, capture logic |
