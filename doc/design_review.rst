@@ -75,10 +75,10 @@ Each finding below held for the plan and changed it. No requirement or limit was
      - Reset set both ranks and the previous sample alike, so ``stable`` rose at release with a wrong
        code.
      - major
-     - A two-bit valid register cleared by reset keeps ``stable`` low during reset and two clocks
-       after it.
-     - logic bench (logic_bench checks ``stable`` low in reset and for two clocks after release,
-       logic_reset); the planted logic fault
+     - A two-bit valid count cleared by reset keeps ``stable`` low during reset and for three clocks
+       after release, since the outputs are registered.
+     - logic bench (logic_bench checks ``stable`` in reset and after each release, with the input at
+       the reset word at release; logic_reset); the planted logic fault
    * - R1
      - Cell 1's output mirror cannot both match and settle. With a standing current the 6 us turn-on
        budget limits it to about 127 pF at ff_hot, while at ss_cold the diode has only 0.12 V of
