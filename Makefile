@@ -10,7 +10,7 @@ PYTHON ?= python3
 CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives
 CROSSING_BENCHES := loop cellloop startup func
 
-.PHONY: all netlists layout test crossings clean op $(BENCHES)
+.PHONY: all netlists layout test crossings datasheet clean op $(BENCHES)
 
 all: netlists
 	signoff sim $(CONFIG) func --corner tt
@@ -63,6 +63,11 @@ test: netlists layout
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
 	@echo "pending rows:"; cat signoff/pending
+
+# plots and quoted figures from a whole run of the chain, model records included
+RUN ?= build/signoff/inufold
+datasheet:
+	$(PYTHON) doc/plots.py $(RUN)
 
 clean:
 	rm -rf build

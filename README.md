@@ -80,10 +80,10 @@ mismatch rows ran 20 samples at tt.
 cellloop and loop judge the schematic blocks alone. The core passes DRC and LVS (158 devices and 14
 ports) in signoff/inufold_core.toml. The stretch row model_sine is not measured. Every row that is
 not met stands in signoff/pending with its reason, as do the model, the capture logic, the planted
-faults and the datasheet. The corner crossings and the stair-length check are recorded in
-doc/results.rst; the crossings were run with the drawn core, the stair-length check on the schematic
-chain before it was drawn. The spec check of the chain took 31 minutes on eight cores, with the dc
-bench's 20 samples the largest share.
+faults of the model and the logic, and the datasheet. The corner crossings and the stair-length
+check are recorded in doc/results.rst; the crossings were run with the drawn core, the stair-length
+check on the schematic chain before it was drawn. The spec check of the chain took 31 minutes on
+eight cores, with the dc bench's 20 samples the largest share.
 
 ## Use
 
@@ -97,6 +97,8 @@ on the pending list in signoff/pending, which `make test` prints.
     make BENCH       runs one bench at tt, or at another corner with CORNER=ss_cold
     make crossings   runs loop, cellloop, startup and func at the four crossings of the ranges
     make layout      draws the core of cells 1 to 3 with Magic into build/layout/inufold_core.gds
+    make datasheet   draws the datasheet plots into doc and writes the figures that they quote into
+                     doc/datasheet_figures.txt, from the run in build/signoff/inufold (RUN=FOLDER reads another)
 
 The benches that rows use are func, dc, supply, ripple, step, ramp, power, startup, loop and
 cellloop, and corefunc for the core alone. op (margins at six codes), match (copy errors, run with
@@ -105,6 +107,19 @@ output-current error of each fold-cell grade against its input) are run by hand,
 and `signoff run` leaves them out; op probes devices inside the core and runs with `--schematic`.
 Schematics are netlisted into build/xschem with the kit's xschemrc, and the core is drawn and
 extracted into build/layout with Magic.
+
+`make datasheet` runs doc/plots.py, which needs matplotlib for python3. It reads the dc, step and
+model records of one run (the nominal corners, the 20 mismatch samples at tt, and the model's
+model_edges.txt and model_settle.txt) and fails when any of them is missing or unreadable. Each plot
+names in its footer and in its PNG text the generator, the run folder and the bench, corners and
+netlist that it shows.
+
+The planted faults are patches in tests/faults, applied by `signoff run` to a copy of the project:
+
+| patch | slip | configuration | caught by |
+|---|---|---|---|
+| bank_diode_width | MPD1 of the bias bank's PMOS diode typed W=249 in place of 294, so the legs carry more than 10 uA | inufold | function |
+| core_missing_via | the via stack that takes the fold output of cell 1 down to the input of mirror 2 stops at via2 | inufold_core | LVS |
 
 ## Layout of the repository
 
@@ -115,6 +130,6 @@ extracted into build/layout with Magic.
 | layout | the drawn core in one Magic Tcl script, its extraction script, the finger merge and the script that draws its picture in doc |
 | benches | ngspice decks, the two loop-gain command benches and the crossings configuration |
 | inufold | Python measurement code that turns bench records into figures |
-| tests | pytest tests of the measurement code |
+| tests | pytest tests of the measurement code, their inputs (cases) and the planted faults (faults) |
 | signoff | the configuration, the locked limits (copied unchanged) and the pending list |
 | doc | design review, design failures, matching and speed (accuracy.rst), operating points, hand-run results |
