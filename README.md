@@ -109,6 +109,8 @@ on the pending list in signoff/pending, which `make test` prints.
     make logic       runs the capture logic's Icarus benches
     make flow        runs the capture logic through the stock OpenROAD flow and reads its slack and violations
     make capture     runs the flow alone, in build/flow
+    make datasheet   draws the datasheet plots into doc and writes the figures that they quote into
+                     doc/datasheet_figures.txt, from the run in build/signoff/inufold (RUN=FOLDER reads another)
 
 The benches that rows use are func, dc, supply, ripple, step, ramp, power, startup, loop,
 cellloop, logic and flow, and corefunc for the core alone. op (margins at six codes), match (copy errors, run with
@@ -117,6 +119,19 @@ output-current error of each fold-cell grade against its input) are run by hand,
 and `signoff run` leaves them out; op probes devices inside the core and runs with `--schematic`.
 Schematics are netlisted into build/xschem with the kit's xschemrc, and the core is drawn and
 extracted into build/layout with Magic.
+
+`make datasheet` runs doc/plots.py, which needs matplotlib for python3. It reads the dc, step and
+model records of one run (the nominal corners, the 20 mismatch samples at tt, and the model's
+model_edges.txt and model_settle.txt) and fails when any of them is missing or unreadable. Each plot
+names in its footer and in its PNG text the generator, the run folder and the bench, corners and
+netlist that it shows.
+
+The planted faults are patches in tests/faults, applied by `signoff run` to a copy of the project:
+
+| patch | slip | configuration | caught by |
+|---|---|---|---|
+| bank_diode_width | MPD1 of the bias bank's PMOS diode typed W=249 in place of 294, so the legs carry more than 10 uA | inufold | function |
+| core_missing_via | the via stack that takes the fold output of cell 1 down to the input of mirror 2 stops at via2 | inufold_core | LVS |
 
 ## Layout of the repository
 
@@ -129,6 +144,6 @@ extracted into build/layout with Magic.
 | rtl | the capture logic |
 | flow | the capture logic's flow script, flow configuration and constraints |
 | inufold | Python measurement code that turns bench records into figures |
-| tests | pytest tests of the measurement code, and the planted faults |
+| tests | pytest tests of the measurement code, their inputs (cases) and the planted faults (faults) |
 | signoff | the configuration, the locked limits (copied unchanged) and the pending list |
 | doc | design review, design failures, matching and speed (accuracy.rst), operating points, hand-run results, capture logic |
