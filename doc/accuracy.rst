@@ -329,6 +329,99 @@ The level-shift current was 2.5 uA from four W=25 L=20 devices, and leg 1 then r
 -0.117 % and +0.082 % at the three corners. Most of that spread came from the level-shift sink,
 which sits in triode at ss_cold and lost 1 % of its current there.
 
+Block means over 100 samples
+----------------------------
+
+The 20 samples of the dc bench put the top edges 0.38 LSB above the nominal chain on average,
+growing steadily from code 128, which is 2.4 standard errors of that mean. To tell a real shift from
+the draw, the match and fold benches were run once with 100 samples at tt on the schematic blocks,
+``signoff sim signoff/inufold.toml match --corner tt --samples 100`` and the same for fold, beside a
+nominal run of each. The table compares each mean with its nominal value, with the standard error of
+the mean (sigma over the square root of 100).
+
+.. list-table:: Block means against nominal (match and fold, 100 samples, tt, schematic)
+   :header-rows: 1
+
+   * - term
+     - nominal
+     - mean
+     - sigma
+     - (mean - nominal) / standard error
+   * - gain of gain_mirror_a at 10 uA
+     - +0.010 %
+     - +0.024 %
+     - 0.098 %
+     - +1.4
+   * - gain of gain_mirror_b at 10 uA
+     - +0.009 %
+     - +0.024 %
+     - 0.123 %
+     - +1.2
+   * - gain of gain_mirror_c at 10 uA
+     - +0.012 %
+     - +0.041 %
+     - 0.318 %
+     - +0.9
+   * - range error e1 (legs 1 and 2, mirror 2)
+     - +0.010 %
+     - +0.017 %
+     - 0.144 %
+     - +0.5
+   * - range error e2
+     - +0.009 %
+     - +0.019 %
+     - 0.146 %
+     - +0.7
+   * - leg 1 against 10 uA
+     - -0.072 %
+     - -0.080 %
+     - 0.088 %
+     - -0.8
+   * - bank transfer
+     - -0.072 %
+     - -0.076 %
+     - 0.067 %
+     - -0.6
+   * - full-scale error f
+     - -0.082 %
+     - -0.103 %
+     - 0.132 %
+     - -1.6
+   * - standing-current residue, cell 1
+     - 0.64 nA
+     - 1.51 nA
+     - 7.2 nA
+     - +1.2
+   * - output-current error of fold_cell_a at -10 uA (h1)
+     - -0.26 nA
+     - -0.63 nA
+     - 30.2 nA (0.30 %)
+     - -0.1
+   * - output-current error of fold_cell_a at +10 uA
+     - +2.51 nA
+     - +2.79 nA
+     - 6.8 nA
+     - +0.4
+   * - output-current error of fold_cell_b at -10 uA (h2 to h8)
+     - -8.44 nA
+     - -5.57 nA
+     - 33.2 nA (0.33 %)
+     - +0.9
+   * - output-current error of fold_cell_b at +10 uA
+     - -7.00 nA
+     - -6.48 nA
+     - 10.3 nA
+     - +0.5
+
+No mean departs from its nominal value by more than 1.6 standard errors, and h1, the largest term of
+the code 254 edge, sits 0.1 standard errors from nominal. With its weight of 128 at that edge, a
+shift of 0.38 LSB from h1 alone would need a mean h1 of 0.3 % (30 nA at 10 uA), ten standard errors
+of this mean, and the other terms' means are smaller still against their weights. The block terms
+therefore hold no shift of that size, and the 0.38 LSB of the 20-sample run is taken as the draw of
+those samples. The sigmas agree with the 20-sample runs above within their
+own uncertainty (h1 0.30 % here against 0.33 %). The nominal leg and f differ from the systematic
+table above, which predates the bank's last rework.
+
 Supply rejection
 ----------------
 
