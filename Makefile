@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS := rgc_buffer bias_bank ref_leg gain_mirror_a gain_mirror_b gain_mirror_c fold_cell_a fold_cell_b restorer
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 CORE_BLOCKS := gain_mirror_a gain_mirror_b ref_leg fold_cell_a fold_cell_b restorer
-BENCHES := func ripple step ramp power loop cellloop startup dc supply match speed bankstart
+BENCHES := func ripple step ramp power loop cellloop startup dc supply match speed bankstart model
 CONFIG := signoff/inufold.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_CONFIG := signoff/inufold_core.toml

@@ -32,8 +32,8 @@ through zero, so a slow input moves one bit at a time.
 | inufold | SPICE (spice/inufold.spice) | the whole chain |
 
 The sizes of the matched groups, their measured mismatch and the accuracy and speed sums are given in
-doc/accuracy.rst (Matching, speed and start-up). The drawn core, its floorplan, checks and extraction
-are described in doc/layout.rst.
+doc/accuracy.rst (Matching, speed and start-up), and the model of errors and noise in doc/model.rst.
+The drawn core, its floorplan, checks and extraction are described in doc/layout.rst.
 
 ## Ports
 
@@ -75,12 +75,19 @@ mismatch rows ran 20 samples at tt.
 | cell_loop: phase margin | 45 deg | 67.59 | 67.68 | 63.64 | met | cellloop |
 | startup: wrong codes | 0 | 0 | 0 | 0 | met | startup |
 | inufold_core function: wrong upper three bits, extracted core | 0 | 0 | 0 | 0 | met | corefunc |
-| model_agreement, logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | | | | | not built | |
+| model_agreement: transition currents, model against the staircase | 0.25 LSB | 0.138 | | | met | model |
+| model_sine: capture of a 100 Hz full-scale sine, on the model (stretch) | 1.5 LSB | 1 | | | met (stretch) | model |
+| model_dnl: DNL predicted by the model | 0.9 LSB | 0.130 | | | met | model |
+| model_missing_codes: codes missing from the model's chain | 0 | 0 | | | met | model |
+| logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | | | | | not built | |
 
 cellloop and loop judge the schematic blocks alone. The core passes DRC and LVS (158 devices and 14
-ports) in signoff/inufold_core.toml. The stretch row model_sine is not measured. Every row that is
-not met stands in signoff/pending with its reason, as do the model, the capture logic, the planted
-faults and the datasheet. The corner crossings and the stair-length check are recorded in
+ports) in signoff/inufold_core.toml. The model rows come from `signoff sim signoff/inufold.toml model
+--corner tt -j 3`, not yet from a whole `signoff run`; model_dnl and model_missing_codes are the
+project's own rows, which hold the model's prediction to the specification's static rows. The model,
+its Monte Carlo and the allocation of matched area that it gives are described in doc/model.rst.
+Every row that is not met stands in signoff/pending with its reason, as do the capture logic, the
+planted faults still to be written and the datasheet. The corner crossings and the stair-length check are recorded in
 doc/results.rst; the crossings were run with the drawn core, the stair-length check on the schematic
 chain before it was drawn. The spec check of the chain took 31 minutes on eight cores, with the dc
 bench's 20 samples the largest share.
@@ -97,9 +104,12 @@ on the pending list in signoff/pending, which `make test` prints.
     make BENCH       runs one bench at tt, or at another corner with CORNER=ss_cold
     make crossings   runs loop, cellloop, startup and func at the four crossings of the ranges
     make layout      draws the core of cells 1 to 3 with Magic into build/layout/inufold_core.gds
+    python3 -m inufold.model allocation RECORDS
+                     prints the matched area and inversion that bring the spread at code 254 to
+                     0.33 LSB, from the block records of a model run (RECORDS is its blocks folder)
 
-The benches that rows use are func, dc, supply, ripple, step, ramp, power, startup, loop and
-cellloop, and corefunc for the core alone. op (margins at six codes), match (copy errors, run with
+The benches that rows use are func, dc, supply, ripple, step, ramp, power, startup, loop, cellloop
+and model, and corefunc for the core alone. op (margins at six codes), match (copy errors, run with
 `--samples`), speed (mirror settling), bankstart (the bias bank from zero supply) and fold (the
 output-current error of each fold-cell grade against its input) are run by hand,
 and `signoff run` leaves them out; op probes devices inside the core and runs with `--schematic`.
@@ -113,8 +123,8 @@ extracted into build/layout with Magic.
 | xschem | leaf schematics |
 | spice | the chain |
 | layout | the drawn core in one Magic Tcl script, its extraction script, the finger merge and the script that draws its picture in doc |
-| benches | ngspice decks, the two loop-gain command benches and the crossings configuration |
-| inufold | Python measurement code that turns bench records into figures |
+| benches | ngspice decks, the loop-gain and model command benches and the crossings configuration |
+| inufold | Python measurement code that turns bench records into figures, and the model |
 | tests | pytest tests of the measurement code |
 | signoff | the configuration, the locked limits (copied unchanged) and the pending list |
-| doc | design review, design failures, matching and speed (accuracy.rst), operating points, hand-run results |
+| doc | design review, design failures, matching and speed (accuracy.rst), the model (model.rst), operating points, hand-run results |
