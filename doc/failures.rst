@@ -297,6 +297,16 @@ Four times the area of the output mirrors alone does not close the row, and with
 matched area it would take the core to about 1 mm2 with a new follower compensation. The row stays
 open with 4 of 20 samples.
 
+The model of errors and noise (Model of errors and noise) now carries this row's analysis. Its Monte
+Carlo over 16 block samples at tt puts the spread of edge 254 at 0.75 LSB, against 0.70 LSB in the
+20-sample dc run, and the likelihood that a run of 20 samples misses a code at 80 %. Block means of
+the match and fold benches over 100 samples show no shift of h1 or of any other term (Matching,
+speed and start-up, Block means over 100 samples), so the 0.38 LSB mean shift of the top edges in
+the dc run is taken as the draw. The model's allocation adds about 67,000 um2 of gate to cells 1 to
+3, halves the W/L of the output mirrors and runs the legs and the bank at gm/Id 5. It predicts a
+spread of 0.32 LSB at edge 254 and a 0.4 % likelihood of a miss in 20 samples. That allocation is
+the next attempt and is not yet drawn.
+
 Reference legs against the bank's diode
 ---------------------------------------
 
@@ -341,3 +351,29 @@ the L=8 device had kept 0.126 V. It carries only the standing current there, in 
 and its drain-source voltage was 0.142 V, under five thermal voltages at 85 C. The follower's fingers
 are now 10 um in place of 7.5 um, which lowers its gate-source drop by about 28 mV, and the margin is
 0.113 V. OMIN - VC at ss_cold falls from 0.20 to 0.18 V.
+
+Capture outputs at the slow corner
+----------------------------------
+
+The first capture logic drove ``code`` and ``stable`` straight from the second rank through the
+decoder, and the stock flow missed setup by 0.06 ns on a ``code`` output at the slow corner against
+the 1 ns output budget of the constraints. The outputs are now registered. ``code`` follows the
+input one clock later, and ``stable`` stays low for three clocks after release in place of two, which
+the logic bench checks.
+
+Block sweeps in the model bench
+-------------------------------
+
+The first block decks of the model bench read the bias bank and the fold cells with ``dc`` sweeps.
+Each point fell back to gmin stepping, as the whole chain does, and the bench ran far beyond its
+budget of about 10 core-minutes. The mirrors and the fold cells are now read on staircases of 20 to
+60 us stairs, as the dc bench reads the chain, and only the input buffer keeps a ``dc`` sweep. The
+bench takes about 9.3 core-minutes at tt.
+
+Planted fault in a shared schematic
+-----------------------------------
+
+The first planted circuit fault typed a width wrong in fold_cell_b. Cells 2 and 3 inside the drawn
+core share that schematic, so signoff refused the extracted core as no extraction of the patched
+cell, and func gave no value, which is a crash and no catch. The fault now sits in the bias bank,
+which the chain simulates from its schematic alone.
