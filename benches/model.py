@@ -11,7 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from inufold import measure, model  # noqa: E402
+from inufold import chain_staircase, measure, model, post  # noqa: E402
 from inufold.bench import SPICEINIT, Bench  # noqa: E402
 from inufold.measure import DataError  # noqa: E402
 
@@ -362,20 +362,6 @@ option noinit
 """
 
 
-# the dc bench's own deck around this run's header and netlist
-def staircase_deck(header, netlist):
-    text = (ROOT / "benches" / "dc.sp").read_text()
-    lines = text.splitlines()
-    body = []
-    for line in lines[1:]:
-        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
-        if match:
-            body.append(f".include {ROOT / match.group(1)}")
-        else:
-            body.append(line)
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
-
-
 def run(work, name, text):
     (work / f"{name}.sp").write_text(text)
     started = time.monotonic()
@@ -573,13 +559,11 @@ def sample_runs(folder, header, netlist, supply):
     return {"mirrors": mirrors, "fold": fold}
 
 
-def staircase_run(folder, header, netlist):
+# the dc bench's staircase around this run's header and netlist
+def staircase_run(folder, header, netlist, stair):
     def sweep():
-        run(folder, "staircase", staircase_deck(header, netlist))
-        columns = measure.read_wrdata(folder / "dc.dat")
-        current, *levels, vdd = measure.select(columns, ("input_current", *measure.BITS, "vdd"), folder / "dc.dat")
-        indices = measure.index_from_word(measure.words_from_bits(levels, vdd))
-        return current, indices
+        run(folder, "staircase", chain_staircase.deck(header, netlist, "{vdd}", stair, "dc.dat"))
+        return post.sweep(folder / "dc.dat")
     return sweep
 
 
@@ -592,9 +576,9 @@ def write_block_records(records, tag, mirrors, fold):
                                                "offset": offsets, "bank_leg": [bank] * CELLS})
 
 
-def simulate(work, header, netlist, supply, samples=SAMPLES):
+def simulate(work, header, netlist, supply, stair, samples=SAMPLES):
     records = prepare(work / "blocks")
-    jobs = {("staircase", "sweep"): staircase_run(prepare(work / "staircase"), header, netlist)}
+    jobs = {("staircase", "sweep"): staircase_run(prepare(work / "staircase"), header, netlist, stair)}
     for name, job in nominal_runs(prepare(work / "nominal"), header, netlist, supply).items():
         jobs[(model.NOMINAL, name)] = job
     for index in range(samples):
@@ -844,7 +828,8 @@ def main():
         fail("SIGNOFF_VDD is not a number")
 
     try:
-        records, (current, indices), wall = simulate(work, header, netlist, supply)
+        stair = chain_staircase.STAIR
+        records, (current, indices), wall = simulate(work, header, netlist, supply, stair)
         figures = evaluate(work, records, current, indices)
     except (RunError, DataError) as error:
         fail(str(error))

@@ -75,7 +75,10 @@ def test_model_edges_known_values():
     lambda lines: lines[:5] + ["6 5.98 6.0 six 0.2"] + lines[6:],
     lambda lines: lines[:5] + ["6 5.98 6.0 6.01 nan"] + lines[6:],
     lambda lines: lines[:5] + ["6 5.98 6.0 6.01 0"] + lines[6:],
-    lambda lines: [lines[1], lines[0]] + lines[2:],
+    lambda lines: [lines[0], lines[2], lines[1]] + lines[3:],
+    lambda lines: lines[1:],
+    lambda lines: ["edge model transistor mean sigma"] + lines[1:],
+    lambda lines: lines[:1],
     lambda lines: [],
 ])
 def test_model_edges_garbled(tmp_path, change):
@@ -96,9 +99,18 @@ def test_model_settle_known_values():
     assert times == {1: 6.5, 2: 5.0, 4: 4.0, 8: 3.5, 16: 3.0, 31: 2.5}
 
 
-@pytest.mark.parametrize("text", ["32 2.0\n", "4 2.0\n4 3.0\n", "4 -1.0\n", "4\n", "4 soon\n", ""])
+def test_model_settle_keeps_codes_below_32(tmp_path):
+    path = tmp_path / "model_settle.txt"
+    path.write_text("code settle_us\n31 2.5\n32 2.0\n128 9.2\n")
+    assert datasheet.read_model_settle(path) == {31: 2.5}
+
+
+@pytest.mark.parametrize("text", ["32 2.0\n", "4 2.0\n4 3.0\n", "4 -1.0\n", "4\n", "4 soon\n", "", "40 2.0\n",
+                                  "settle_us code\n4 2.0\n"])
 def test_model_settle_garbled(tmp_path, text):
     path = tmp_path / "model_settle.txt"
+    if not text.startswith("settle_us"):
+        text = "code settle_us\n" + text
     path.write_text(text)
     with pytest.raises(DataError):
         datasheet.read_model_settle(path)
