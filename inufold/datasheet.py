@@ -181,33 +181,8 @@ EDGE_COLUMNS = ("edge", "model_lsb", "transistor_lsb", "mc_mean_lsb", "mc_sigma_
 SETTLE_COLUMNS = ("code", "settle_us")
 
 
-# a model record: its column names on the first line, then one row a line
-def read_model_table(path, names, kinds):
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise DataError(f"{path}: cannot be read ({error.strerror})") from None
-    if not lines or tuple(lines[0].split()) != names:
-        raise DataError(f"{path}:1: expected the columns {' '.join(names)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(kinds):
-            raise DataError(f"{path}:{number}: {len(fields)} fields, expected {len(kinds)}")
-        try:
-            rows.append(tuple(kind(field) for kind, field in zip(kinds, fields)))
-        except ValueError as error:
-            raise DataError(f"{path}:{number}: {error}") from None
-    if not rows:
-        raise DataError(f"{path}: no rows")
-    return rows
-
-
 def read_model_edges(path):
-    rows = read_model_table(path, EDGE_COLUMNS, (edge_number, finite, finite, finite, finite))
+    rows = post.read_points(path, (edge_number, finite, finite, finite, finite), header=EDGE_COLUMNS)
     numbers = [row[0] for row in rows]
     if numbers != list(range(1, CODES)):
         raise DataError(f"{path}: edges are not 1 to {CODES - 1} in order")
@@ -222,7 +197,7 @@ def read_model_edges(path):
 
 # settling from the model, kept for the codes below 32 that the step bench does not run
 def read_model_settle(path):
-    rows = read_model_table(path, SETTLE_COLUMNS, (post.code_or_word, finite))
+    rows = post.read_points(path, (post.code_or_word, finite), header=SETTLE_COLUMNS)
     codes = [code for code, _ in rows]
     if len(set(codes)) != len(codes):
         raise DataError(f"{path}: repeated code")

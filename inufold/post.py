@@ -19,15 +19,21 @@ STARTUP_SETTLE = 15e-6
 CORE_BITS = BITS[:3]
 
 
-def read_points(path, kinds):
+def read_points(path, kinds, header=None):
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as error:
         raise DataError(f"{path}: cannot be read ({error.strerror})") from None
 
+    lines = text.splitlines()
+    start = 1
+    if header is not None:
+        if not lines or tuple(lines[0].split()) != tuple(header):
+            raise DataError(f"{path}:1: expected the columns {' '.join(header)}")
+        lines, start = lines[1:], 2
     rows = []
-    for number, line in enumerate(text.splitlines(), start=1):
+    for number, line in enumerate(lines, start=start):
         fields = line.split()
         if not fields:
             continue
