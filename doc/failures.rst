@@ -377,3 +377,26 @@ The first planted circuit fault typed a width wrong in fold_cell_b. Cells 2 and 
 core share that schematic, so signoff refused the extracted core as no extraction of the patched
 cell, and func gave no value, which is a crash and no catch. The fault now sits in the bias bank,
 which the chain simulates from its schematic alone.
+
+CI time
+-------
+
+The landed chain's sign-off took 32.6 minutes, its tail three supply sweeps run one after another
+in each corner. The supply bench now runs its three levels side by side, but with the model bench,
+the capture logic's benches, the flow and four planted faults added, ``signoff run
+signoff/inufold.toml`` in the work tree took 43 minutes on eight cores (37.5 in the spec check and 6
+in the faults, whose longest rerun is the model bench) and 279 core-minutes, above the 240 that 30
+minutes on eight cores allow. No ordering of the runs can then meet 30 minutes. The dc bench's 23
+staircases (three corners and 20 samples) take about 130 core-minutes and the supply bench's nine
+about 50.
+
+Every deck bench ran ngspice with its default of two threads. Alone on the machine, a staircase at
+tt took 523 core-seconds with two threads and 336 with one, with every code the same, so both
+configurations now set one thread a run. In the whole run this saved nothing: the spec check took
+2,373 s against 2,251 s, and both configurations together 47.3 minutes and 303 core-minutes. Halving
+the stair to 80 us at tt and ff_hot would save about 60 core-minutes, but the doubling check against
+160 us moved one code at two stairs at tt and at one stair at ff_hot (``signoff sim
+signoff/inufold.toml dc --corner tt,ff_hot --samples 0 --at stair_factor=0.5``), so the stair stays
+at 160 us. The KLU solver took 230 s against 264 s on the same staircase and was not taken. The CI
+time stays open in signoff/pending. The next levers are a stair length checked for each corner
+between 80 and 160 us, and staircases split into segments that run side by side.

@@ -104,7 +104,8 @@ signoff/inufold_core.toml. All four planted faults are caught. Every row that is
 signoff/pending with its reason, together with the parts of the design review that come with the
 resized core. The corner crossings and the stair-length check are recorded in doc/results.rst; the
 crossings were run with the drawn core, the stair-length check on the schematic chain before it was
-drawn. CI_TIME_SENTENCE
+drawn. The whole of `make test` in the work tree took 47.3 minutes on eight cores, the spec check
+of the chain 39.6 of them, which is over the 30 minutes that CI aims at (signoff/pending, ci_time).
 
 ## Use
 
