@@ -104,8 +104,10 @@ signoff/inufold_core.toml. All four planted faults are caught. Every row that is
 signoff/pending with its reason, together with the parts of the design review that come with the
 resized core. The corner crossings and the stair-length check are recorded in doc/results.rst; the
 crossings were run with the drawn core, the stair-length check on the schematic chain before it was
-drawn. The whole of `make test` in the work tree took 47.3 minutes on eight cores, the spec check
-of the chain 39.6 of them, which is over the 30 minutes that CI aims at (signoff/pending, ci_time).
+drawn. `.ci/run` on a clean clone with an empty HOME took 46.6 minutes on eight cores (304
+core-minutes), the chain's spec check 39.5 of them and its faults 5.4, which is over the 30 minutes
+that CI aims at (signoff/pending, ci_time). It gave the figures above, with step_settle at ss_cold
+8.943 us against 8.941 us in the work tree, and `make` on such a clone took 86 s.
 
 ## Use
 
