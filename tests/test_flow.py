@@ -83,8 +83,8 @@ def test_garbled_route_metrics_fail(tmp_path, text):
 # klayout drc
 
 def test_drc_markers():
-    assert flow.read_drc(CASES / "flow_drc.lyrdb") == 2
-    assert flow.read_drc(CASES / "flow_drc_clean.lyrdb") == 0
+    assert flow.read_drc(CASES / "flow_drc_markers.xml") == 2
+    assert flow.read_drc(CASES / "flow_drc_clean_markers.xml") == 0
 
 
 @pytest.mark.parametrize("text", ["", "DRC not supported on this platform\n",
@@ -95,6 +95,6 @@ def test_unfinished_drc_fails(tmp_path, text):
 
 
 def test_cut_off_drc_fails(tmp_path):
-    text = (CASES / "flow_drc.lyrdb").read_text()
+    text = (CASES / "flow_drc_markers.xml").read_text()
     with pytest.raises(ReportError, match="not a report database"):
         flow.read_drc(write(tmp_path / "drc.lyrdb", text[:len(text) // 2]))
