@@ -153,18 +153,23 @@ def mirrors_deck(header, netlist):
         lets += [f"let doubled_{cell} = -i(vout{cell})", f"let reference_{cell} = i(vleg{cell})",
                  f"let node_{cell} = v(in{cell})"]
         names += [f"doubled_{cell}", f"reference_{cell}", f"node_{cell}"]
-    return "\n".join(rows) + f"""
+    return "\n".join(rows) + transient_control(saves, lets, names, 0.1e-6, points[-1][0], 1e-6, "mirrors.dat"), reads
+
+
+# transient run of a block deck, its named vectors written to one record
+def transient_control(saves, lets, names, step, stop, max_step, record):
+    return f"""
 .save {' '.join(saves)}
 .control
 set wr_singlescale
 set wr_vecnames
 option noinit
-tran 0.1u {points[-1][0]:.9g} 0 1u
+tran {step:.9g} {stop:.9g} 0 {max_step:.9g}
 {chr(10).join(lets)}
-wrdata mirrors.dat {' '.join(names)}
+wrdata {record} {' '.join(names)}
 .endc
 .end
-""", reads
+"""
 
 
 # the input buffer behind the photodiode, read by dc sweeps, and the node capacitances of the
@@ -273,18 +278,7 @@ def fold_deck(header, netlist):
                  f"let comparison_{cell} = v(vc{cell})"]
         names += [f"passed_{cell}", f"bit_{cell}", f"comparison_{cell}"]
     rows = [deck_head("fold transfer and trip", header, netlist)] + fold_cells(pwl(points))
-    return "\n".join(rows) + f"""
-.save {' '.join(saves)}
-.control
-set wr_singlescale
-set wr_vecnames
-option noinit
-tran 0.1u {stop:.9g} 0 1u
-{chr(10).join(lets)}
-wrdata fold.dat {' '.join(names)}
-.endc
-.end
-""", reads, ramp
+    return "\n".join(rows) + transient_control(saves, lets, names, 0.1e-6, stop, 1e-6, "fold.dat"), reads, ramp
 
 
 def delay_hold(difference):
@@ -318,18 +312,7 @@ def delay_deck(header, netlist):
     names = ["difference"] + [f"bit_{cell}" for cell in range(1, CELLS + 1)]
     lets = ["let difference = i(vsense)"] + [f"let bit_{cell} = v(d{cell})" for cell in range(1, CELLS + 1)]
     rows = [deck_head("decision delay", header, netlist)] + fold_cells(pwl(points))
-    return "\n".join(rows) + f"""
-.save {' '.join(saves)}
-.control
-set wr_singlescale
-set wr_vecnames
-option noinit
-tran 0.02u {stop:.9g} 0 0.1u
-{chr(10).join(lets)}
-wrdata delay.dat {' '.join(names)}
-.endc
-.end
-""", steps
+    return "\n".join(rows) + transient_control(saves, lets, names, 0.02e-6, stop, 0.1e-6, "delay.dat"), steps
 
 
 # current noise into each comparison node held at the trip level, the cell's input at its fold point;
