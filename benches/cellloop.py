@@ -1,4 +1,5 @@
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -294,13 +295,16 @@ def main():
     except OSError as error:
         fail(f"{netlist_path}: {error.strerror}")
     netlist_file = Path(netlist_path).resolve()
-    if not (work / ".spiceinit").exists():
-        (work / ".spiceinit").write_text(SPICEINIT)
 
-    entries = []
-    figures = []
+    # the two grades side by side, each in its own folder
     for cell in CELLS:
-        entries += measure_cell(work, header, netlist, netlist_file, cell, figures)
+        (work / cell).mkdir(exist_ok=True)
+        (work / cell / ".spiceinit").write_text(SPICEINIT)
+    with ThreadPoolExecutor(max_workers=len(CELLS)) as pool:
+        jobs = [pool.submit(measure_cell, work / cell, header, netlist, netlist_file, cell) for cell in CELLS]
+        results = [job.result() for job in jobs]
+    entries = [entry for cell_entries, _ in results for entry in cell_entries]
+    figures = [line for _, cell_figures in results for line in cell_figures]
 
     try:
         cell, loop, direction, difference, margin = worst(entries)
@@ -319,7 +323,7 @@ def main():
         print(line)
 
 
-def measure_cell(work, header, netlist, netlist_file, cell, figures):
+def measure_cell(work, header, netlist, netlist_file, cell):
     output = run(work, f"{cell}_trip", trip_deck(header, netlist_file, cell))
     trips = tagged(output, "trip", 3)
     if len(trips) != 2:
@@ -349,7 +353,7 @@ def measure_cell(work, header, netlist, netlist_file, cell, figures):
         fail(f"{cell}: coupling missing from the log")
     total, reference = coupling[0][0], fixture_only[0][0]
 
-    figures += [
+    figures = [
         f"{cell}_points = {len(rows)}",
         f"{cell}_trip_na = {trip * 1e9:.2f}",
         f"{cell}_trip_vc_v = {trips[0][2]:.4f}",
@@ -359,7 +363,7 @@ def measure_cell(work, header, netlist, netlist_file, cell, figures):
         f"{cell}_vdd_to_vc_own_ff = {abs(total - reference) * 1e15:.2f}",
         f"{cell}_vdd_to_vc_fixture_ff = {abs(reference) * 1e15:.2f}",
     ]
-    return entries
+    return entries, figures
 
 
 if __name__ == "__main__":

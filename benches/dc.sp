@@ -2,6 +2,9 @@
 .include spice/inufold.spice
 .include benches/fixture.spice
 
+* klu takes a fifth off each staircase; .noise is the only analysis that it breaks
+.option klu
+
 * stair_factor lengthens every stair for the settling check (signoff sim --at stair_factor=2)
 .param stair_factor=1
 .param factor={stair_factor}

@@ -20,7 +20,7 @@ MIRROR_GRADES = model.MIRROR_GRADES
 FOLD_GRADES = ("a", "b", "b", "b", "b", "b", "b", "b")
 REFERENCE = 10e-6
 HOLD = 0.886
-JOBS = 3
+JOBS = 5
 
 # block samples under mismatch, each with its own fixed seed
 SAMPLES = 16
@@ -542,11 +542,17 @@ def sample_runs(folder, header, netlist, supply):
     return {"mirrors": mirrors, "fold": fold}
 
 
-# the dc bench's staircase around this run's header and netlist
-def staircase_run(folder, header, netlist, stair):
+# the dc bench's staircase around this run's header and netlist, in segments side by side
+SEGMENTS = 3
+
+
+def staircase_run(folder, header, netlist, stair, first, count):
     def sweep():
-        run(folder, "staircase", chain_staircase.deck(header, netlist, "{vdd}", stair, "dc.dat"))
-        return post.sweep(folder / "dc.dat")
+        run(folder, "staircase", chain_staircase.deck(header, netlist, "{vdd}", stair, "dc.dat", first, count))
+        current, indices = post.sweep(folder / "dc.dat")
+        if len(current) != count:
+            raise DataError(f"{folder / 'dc.dat'}: {len(current)} stairs for the segment's {count}")
+        return current, indices
     return sweep
 
 
@@ -561,7 +567,10 @@ def write_block_records(records, tag, mirrors, fold):
 
 def simulate(work, header, netlist, supply, stair, samples=SAMPLES):
     records = prepare(work / "blocks")
-    jobs = {("staircase", "sweep"): staircase_run(prepare(work / "staircase"), header, netlist, stair)}
+    jobs = {}
+    for index, (first, count) in enumerate(chain_staircase.segments(SEGMENTS)):
+        folder = prepare(work / f"staircase_{index + 1}")
+        jobs[("staircase", index)] = staircase_run(folder, header, netlist, stair, first, count)
     for name, job in nominal_runs(prepare(work / "nominal"), header, netlist, supply).items():
         jobs[(model.NOMINAL, name)] = job
     for index in range(samples):
@@ -594,7 +603,9 @@ def simulate(work, header, netlist, supply, stair, samples=SAMPLES):
     write_table(records / "delay.dat", results[(model.NOMINAL, "delay")])
     write_table(records / "noise.dat", results[(model.NOMINAL, "noise")])
     write_table(records / "groups.dat", results[(model.NOMINAL, "inversion")])
-    return records, results[("staircase", "sweep")], wall
+    parts = [results[("staircase", index)] for index in range(SEGMENTS)]
+    sweep = (np.concatenate([current for current, _ in parts]), np.concatenate([indices for _, indices in parts]))
+    return records, sweep, wall
 
 
 # each matched group is a stack of two devices on one gate: (source side, drain side)

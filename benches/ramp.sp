@@ -13,7 +13,8 @@ xdut iin iref d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 inufold
 
 .save v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd)
 .control
-tran 20n 1.3m
+* 100 ns largest step, the error control sets the rest
+tran 20n 1.3m 0 100n
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.dat v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd)

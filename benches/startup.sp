@@ -37,7 +37,8 @@ foreach delay 0 20
   let second = first + hold
   alter @ireference[pulse] = [ 0 10u $&arrival 100n 100n 1 2 ]
   alter @ipd[pulse] = [ $&first_level $&second_level $&first 100n 100n 1 2 ]
-  tran 10n $&second uic
+  * 100 ns largest step, the error control sets the rest
+  tran 10n $&second 0 100n uic
   let bias_vbn = v(xdut.vbn)
   let bias_vbnc = v(xdut.vbnc)
   let bias_vbp = v(xdut.vbp)

@@ -18,7 +18,8 @@ echo "" > step_points.txt
 foreach code 32 64 96 127 128 129 160 224
   let level = ($code + 0.5) * 39.0625e-9
   alter @ipd[pulse] = [ 0 $&level 1u 10n 10n 100u 200u ]
-  tran 10n 26u
+  * 100 ns largest step, the error control sets the rest
+  tran 10n 26u 0 100n
   wrdata step_{$code}.dat v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd)
   echo "$code 1e-6" >> step_points.txt
   destroy all

@@ -400,3 +400,26 @@ signoff/inufold.toml dc --corner tt,ff_hot --samples 0 --at stair_factor=0.5``),
 at 160 us. The KLU solver took 230 s against 264 s on the same staircase and was not taken. The CI
 time stays open in signoff/pending. The next levers are a stair length checked for each corner
 between 80 and 160 us, and staircases split into segments that run side by side.
+
+A second round of runs, each alone or four to a machine at tt unless named, gave these results.
+
+- Fewer breakpoints on each stair (the tick only at the input edge) cut the time points from
+  103,000 to 15,000, but each then took 17 Newton iterations, the time was the same, and the words
+  changed at 64 stairs. A largest step of 20 us changed them at 48. The iterations, about 56 a
+  stair, follow the stair count and not its length: 120 us stairs took as many as 160 us stairs.
+- A slow ramp in place of the stairs, read at the same 4,097 points, took half the time at tt and
+  ff_hot and none less at ss_cold, and halving its rate moved an edge by one point at 6 to 10 edges.
+  It is not a DC reading, so the staircase stays.
+- The KLU solver took a fifth off a staircase and changed the word at two stairs of 4,097 (2141 and
+  3118, both beside edges), with the same dc figures. The dc, supply and model staircases now use it.
+- A largest step of 100 ns in the step, func, startup and ramp benches, whose time step had been
+  held to the print step of 10 or 20 ns, cut them by 3 to 6 times with the same codes and the
+  settling time within 0.09 us (step bench, ss_cold, 8.849 against 8.940 us). The ripple bench gained
+  nothing from a longer step and keeps 10 ns.
+- The cellloop bench runs its two grades side by side (202 s at ss_cold, same figures), and the
+  model bench splits its staircase into three segments side by side (four minutes with the machine
+  loaded, same figures). A segment above zero is reached by a ramp of at most 0.21 LSB/us and a hold,
+  and reads one LSB of stairs below its first that it drops; the joined record differed from the
+  whole staircase at two stairs beside edges (2157 and 3134).
+
+The whole CI has not been run with these changes, so its time stays open.

@@ -23,3 +23,26 @@ def test_deck_holds_supply_stair_and_record(tmp_path):
     assert f"tran 0.00016 {chain_staircase.STAIRS * 160e-6}" in text
     assert "wrdata supply_1.62.dat input_current" in text
     assert text.splitlines()[0].startswith("*")
+
+
+def test_segments_cover_the_sweep_once():
+    parts = chain_staircase.segments(3)
+    assert parts[0][0] == 0
+    assert sum(count for _, count in parts) == chain_staircase.STAIRS
+    for (first, count), (following, _) in zip(parts, parts[1:]):
+        assert first + count == following
+
+
+def test_segment_reads_its_own_stairs(tmp_path):
+    text = chain_staircase.deck(tmp_path / "h", tmp_path / "n", 1.8, 1e-4, "part.dat", 2000, 1000)
+    start = chain_staircase.WARM_STAIRS * 1e-4
+    tran = [line for line in text.splitlines() if line.startswith("tran ")]
+    step, stop, first = (float(word) for word in tran[0].split()[1:])
+    assert first == pytest.approx(start + chain_staircase.OVERLAP * 1e-4)
+    assert round((stop - first) / step) + 1 == 1000
+    assert f"{2000 - chain_staircase.OVERLAP} * min(1, time /" in text
+
+
+def test_segment_below_the_overlap_refused(tmp_path):
+    with pytest.raises(ValueError):
+        chain_staircase.deck(tmp_path / "h", tmp_path / "n", 1.8, 1e-4, "part.dat", 8, 100)
