@@ -34,86 +34,63 @@ def segments(count):
 
 def deck(header, netlist, supply, stair, record, first=0, count=STAIRS):
     if first == 0 and 0 < count <= STAIRS:
-        return whole_deck(header, netlist, supply, stair, record, count)
-    if not (OVERLAP <= first and count > 0 and first + count <= STAIRS):
-        raise ValueError(f"segment of {count} stairs from stair {first} is outside the sweep")
-    base = first - OVERLAP
-    start = f"{WARM_STAIRS * stair:.9g}"
-    rise = f"{(WARM_STAIRS - 1) * stair:.9g}"
-    origin = f"{(WARM_STAIRS - 1) * stair:.9g}"
-    stop = f"{(WARM_STAIRS + OVERLAP + count - 1) * stair:.9g}"
-    begin = f"{(WARM_STAIRS + OVERLAP) * stair:.9g}"
-    stair = f"{stair:.9g}"
-    return f"""* the chain read on stairs {first} to {first + count - 1} of the staircase from 0 to 10 uA
-.include {header}
-.include {netlist}
-.include {ROOT / "spice" / "inufold.spice"}
-.include {ROOT / "benches" / "fixture.spice"}
-* klu takes a fifth off each staircase; .noise is the only analysis that it breaks
-.option klu
-
-vsupply supply 0 {supply}
-rsupply supply vdd 1
-xreference iref 0 reference_source
-xloads d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 bit_loads
-xdut iin iref d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 inufold
-
-* photodiode: ramp to stair {base}, hold, then one lift a stair
-cpd vdd iin 1p
-vmeter vdd pd 0
-bpd pd iin i={LIFT} * (time < {start} ? {base} * min(1, time / {rise}) : {base} + max(0, floor((time - {origin}) / {stair}) - 1 + min(1, (time - {origin} - floor((time - {origin}) / {stair}) * {stair}) / {EDGE})))
-
-* the behavioural source sets no breakpoints, so these put a time point on each corner
-vwarm warm 0 pwl(0 0 {rise} 1 {start} 1)
-rwarm warm 0 1meg
-vtick tick 0 pulse(0 1 {start} {EDGE} {EDGE} 1u {stair})
-rtick tick 0 1meg
-
-.save v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd) i(vmeter)
-.control
-set wr_singlescale
-set wr_vecnames
-
-tran {stair} {stop} {begin}
-linearize v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd) i(vmeter)
-let input_current = i(vmeter)
-wrdata {record} input_current v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd)
-.endc
-.end
-"""
-
-
-def whole_deck(header, netlist, supply, stair, record, count=STAIRS):
-    return f"""* the chain read on a staircase from 0 to 10 uA, 16 stairs per lsb
-.include {header}
-.include {netlist}
-.include {ROOT / "spice" / "inufold.spice"}
-.include {ROOT / "benches" / "fixture.spice"}
-* klu takes a fifth off each staircase; .noise is the only analysis that it breaks
-.option klu
-
-vsupply supply 0 {supply}
-rsupply supply vdd 1
-xreference iref 0 reference_source
-xloads d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 bit_loads
-xdut iin iref d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 inufold
-
-* photodiode staircase, one lift a stair
+        source = f"""* photodiode staircase, one lift a stair
 cpd vdd iin 1p
 vmeter vdd pd 0
 bpd pd iin i={LIFT} * max(0, floor(time / {stair}) - 1 + min(1, (time - floor(time / {stair}) * {stair}) / {EDGE}))
 
 * the behavioural source sets no breakpoints, so this pulse puts a time point on each edge
 vtick tick 0 pulse(0 1 0 {EDGE} {EDGE} 1u {stair})
-rtick tick 0 1meg
+rtick tick 0 1meg"""
+        run = f"""* the record starts at the end of the first stair
+tran {stair} {count * stair} {stair}"""
+        title = "* the chain read on a staircase from 0 to 10 uA, 16 stairs per lsb"
+        return frame(title, header, netlist, supply, source, run, record)
+    if not (OVERLAP <= first and count > 0 and first + count <= STAIRS):
+        raise ValueError(f"segment of {count} stairs from stair {first} is outside the sweep")
+    base = first - OVERLAP
+    start = f"{WARM_STAIRS * stair:.9g}"
+    rise = f"{(WARM_STAIRS - 1) * stair:.9g}"
+    stop = f"{(WARM_STAIRS + OVERLAP + count - 1) * stair:.9g}"
+    begin = f"{(WARM_STAIRS + OVERLAP) * stair:.9g}"
+    stair = f"{stair:.9g}"
+    source = f"""* photodiode: ramp to stair {base}, hold, then one lift a stair
+cpd vdd iin 1p
+vmeter vdd pd 0
+bpd pd iin i={LIFT} * (time < {start} ? {base} * min(1, time / {rise}) : {base} + max(0, floor((time - {rise}) / {stair}) - 1 + min(1, (time - {rise} - floor((time - {rise}) / {stair}) * {stair}) / {EDGE})))
+
+* the behavioural source sets no breakpoints, so these put a time point on each corner
+vwarm warm 0 pwl(0 0 {rise} 1 {start} 1)
+rwarm warm 0 1meg
+vtick tick 0 pulse(0 1 {start} {EDGE} {EDGE} 1u {stair})
+rtick tick 0 1meg"""
+    title = f"* the chain read on stairs {first} to {first + count - 1} of the staircase from 0 to 10 uA"
+    return frame(title, header, netlist, supply, source, f"tran {stair} {stop} {begin}", record)
+
+
+def frame(title, header, netlist, supply, source, run, record):
+    return f"""{title}
+.include {header}
+.include {netlist}
+.include {ROOT / "spice" / "inufold.spice"}
+.include {ROOT / "benches" / "fixture.spice"}
+* klu takes a fifth off each staircase; .noise is the only analysis that it breaks
+.option klu
+
+vsupply supply 0 {supply}
+rsupply supply vdd 1
+xreference iref 0 reference_source
+xloads d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 bit_loads
+xdut iin iref d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 inufold
+
+{source}
 
 .save v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd) i(vmeter)
 .control
 set wr_singlescale
 set wr_vecnames
 
-* the record starts at the end of the first stair
-tran {stair} {count * stair} {stair}
+{run}
 linearize v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd) i(vmeter)
 let input_current = i(vmeter)
 wrdata {record} input_current v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd)
