@@ -418,8 +418,8 @@ A second round of runs, each alone or four to a machine at tt unless named, gave
   nothing from a longer step and keeps 10 ns.
 - The cellloop bench runs its two grades side by side (202 s at ss_cold, same figures), and the
   model bench splits its staircase into three segments side by side (four minutes with the machine
-  loaded, same figures). A segment above zero is reached by a ramp of at most 0.21 LSB/us and a hold,
-  and reads one LSB of stairs below its first that it drops; the joined record differed from the
-  whole staircase at two stairs beside edges (2157 and 3134).
+  loaded, same figures, default solver). A segment above zero is reached by a ramp of at most
+  0.21 LSB/us and a hold, and reads one LSB of stairs below its first that it drops; the joined
+  record differed from the whole staircase at two stairs beside edges (2157 and 3134).
 
 The whole CI has not been run with these changes, so its time stays open.

@@ -99,8 +99,10 @@ reads the chain, with 20 to 60 us stairs read at their end.
      - gm/Id of each matched stack to its common gate, with 10 uA through it; the gate area of
        each matched group from the netlist
      - groups.dat
-   * - staircase
-     - the dc bench's deck on the whole chain with the extracted core
+   * - staircase_1 to staircase_3
+     - the dc bench's staircase on the whole chain with the extracted core, in three segments side
+       by side; a segment above zero is reached by a ramp of at most 0.21 LSB/us and a hold, and
+       drops the 16 stairs below its first
      - dc.dat
 
 The mirrors and fold decks run once at nominal and once for each of 16 mismatch samples with the
@@ -130,6 +132,12 @@ Results at tt
 
 ``signoff sim signoff/inufold.toml model --corner tt -j 3`` gave the figures below. The run took
 5.4 minutes of wall time and 9.3 core-minutes, with other runs on the machine for part of the time.
+These figures were taken with the staircase in one run. With the three segments, still on the
+default solver, ``signoff sim signoff/inufold.toml model --corner tt`` gave the same transition
+difference (0.1382 LSB at code 235), DNL (0.12994 LSB) and slew limit (0.543 LSB/us), and the joined
+staircase differed from the single run at two stairs beside edges (2157 and 3134). The staircases
+have since moved to the KLU solver, and the model bench has not been run alone with it; the whole
+run's figures are in the README.
 
 .. list-table::
    :header-rows: 1
