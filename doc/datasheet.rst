@@ -139,9 +139,9 @@ Results
      - supply, chain; one stair of the sweep
    * - settling after a step from zero (step_settle)
      - 15 us
-     - 9.59
-     - 8.94
-     - 11.03
+     - 9.60
+     - 8.88
+     - 11.00
      - step, chain
    * - multi-bit changes on a slow ramp (async_ramp)
      - 0
@@ -275,7 +275,7 @@ Step response
 
 .. image:: step_settle.png
 
-A step from zero to a code centre gives the ideal word within 11.03 us at every corner (step bench,
+A step from zero to a code centre gives the ideal word within 11.00 us at every corner (step bench,
 chain). The slowest case is code 128 at ff_hot, where cell 2 settles towards 39 nA.
 
 .. list-table:: Settling after a step from zero, us
@@ -286,37 +286,37 @@ chain). The slowest case is code 128 at ff_hot, where cell 2 settles towards 39 
      - ss_cold
      - ff_hot
    * - 32
-     - 9.44
-     - 8.62
-     - 10.54
+     - 9.42
+     - 8.55
+     - 10.55
    * - 64
-     - 8.78
-     - 8.00
-     - 9.88
+     - 8.79
+     - 8.02
+     - 9.85
    * - 96
      - 7.97
      - 7.33
-     - 8.78
+     - 8.74
    * - 127
-     - 9.59
-     - 8.94
-     - 10.50
+     - 9.60
+     - 8.88
+     - 10.51
    * - 128
-     - 9.20
-     - 7.79
-     - 11.03
+     - 9.24
+     - 7.77
+     - 11.00
    * - 129
-     - 9.04
-     - 7.79
-     - 10.48
+     - 9.01
+     - 7.87
+     - 10.46
    * - 160
-     - 7.47
-     - 5.82
-     - 8.31
+     - 7.41
+     - 5.77
+     - 8.27
    * - 224
-     - 6.79
-     - 7.40
-     - 7.59
+     - 6.73
+     - 7.42
+     - 7.63
 
 Below code 32 the photodiode node must charge from the input current alone, so the settling time
 grows as 1/I. The model at tt gives 52.3 us at code 1, 33.0 us at code 2, 20.7 us at code 4,

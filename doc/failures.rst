@@ -422,4 +422,8 @@ A second round of runs, each alone or four to a machine at tt unless named, gave
   0.21 LSB/us and a hold, and reads one LSB of stairs below its first that it drops; the joined
   record differed from the whole staircase at two stairs beside edges (2157 and 3134).
 
-The whole CI has not been run with these changes, so its time stays open.
+With these changes ``.ci/run`` on a clean clone took 35.4 minutes and 254 core-minutes, against
+38.4 and 243 before: the chain's spec check 1,834 s against 1,914 s and its faults 188 s against
+298 s. Eight staircases at once took 250 to 390 s each, so KLU gained little on a full machine. The
+CI time stays open. The remaining levers are the ripple bench's 26 core-minutes and the supply
+bench's nine staircases.

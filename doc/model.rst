@@ -206,7 +206,7 @@ drawn legs and mirrors of cells 1 to 3, simulated as schematic blocks here, may 
      - 7.6
      - 8.1
 
-The slowest code from 32 up is code 35, at 9.3 us, against the step bench's slowest of 9.59 us at
+The slowest code from 32 up is code 35, at 9.3 us, against the step bench's slowest of 9.60 us at
 tt over its eight code centres. Below
 code 32 the photodiode node must first charge about 0.8 V of its 3.7 pF from the input current
 alone, so the time grows as 1/I.

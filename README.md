@@ -79,7 +79,7 @@ samples at tt.
 | dnl_mismatch (20 samples, stretch) | 0.5 LSB | 0.5625 | | | missed (stretch) | dc | chain |
 | supply_ripple: bit toggles | 0 | 0 | 0 | 0 | met | ripple | chain |
 | supply_shift, bounded by the stair of 0.0625 LSB | 0.25 LSB | 0.0625 | 0.0625 | 0.0625 | met | supply | chain |
-| step_settle | 15 us | 9.59 | 8.94 | 11.03 | met | step | chain |
+| step_settle | 15 us | 9.60 | 8.88 | 11.00 | met | step | chain |
 | async_ramp: multi-bit changes | 0 | 0 | | | met | ramp | chain |
 | supply_current | 900 uA | 395.37 | | | met | power | chain |
 | buffer_loop: phase margin | 45 deg | 65.34 | 65.57 | 65.22 | met | loop | schematic blocks |
@@ -104,10 +104,10 @@ signoff/inufold_core.toml. All four planted faults are caught. Every row that is
 signoff/pending with its reason, together with the parts of the design review that come with the
 resized core. The corner crossings and the stair-length check are recorded in doc/results.rst; the
 crossings were run with the drawn core, the stair-length check on the schematic chain before it was
-drawn. `.ci/run` on a clean clone with an empty HOME took 46.6 minutes on eight cores (304
-core-minutes), the chain's spec check 39.5 of them and its faults 5.4, which is over the 30 minutes
-that CI aims at (signoff/pending, ci_time). It gave the figures above, with step_settle at ss_cold
-8.943 us against 8.941 us in the work tree, and `make` on such a clone took 86 s.
+drawn. `.ci/run` on a clean clone with an empty HOME took 35.4 minutes on eight cores (254
+core-minutes), the chain's spec check 30.6 of them and its faults 3.1, which is over the 30 minutes
+that CI aims at (signoff/pending, ci_time). The figures above are that run's, and `make` on a clean
+clone took 86 s in an earlier run.
 
 ## Use
 
