@@ -424,6 +424,8 @@ A second round of runs, each alone or four to a machine at tt unless named, gave
 
 With these changes ``.ci/run`` on a clean clone took 35.4 minutes and 254 core-minutes, against
 38.4 and 243 before: the chain's spec check 1,834 s against 1,914 s and its faults 188 s against
-298 s. Eight staircases at once took 250 to 390 s each, so KLU gained little on a full machine. The
-CI time stays open. The remaining levers are the ripple bench's 26 core-minutes and the supply
-bench's nine staircases.
+298 s. The dc bench's staircases took 250 to 390 s each, eight at once, and 107 core-minutes in
+all, so KLU gained little on a full machine. The supply bench's nine staircases ran as nine
+processes at once from minute 13 to minute 29 of the spec check and were its tail. The CI time stays
+open. The remaining levers are the ripple bench's 26 core-minutes and the supply bench's nine
+staircases.
