@@ -335,9 +335,12 @@ Dynamic input
 -------------
 
 A ramp through the 64 codes about mid-scale at 1 LSB per 20 us changes one bit at a time at tt
-(ramp bench, chain). The model puts the largest slew that keeps single-bit changes at 0.54 LSB/us
-(21 nA/us), where the paper's relation A / (d n 2^n) with the chain's longest delay of 3.95 us gives
-0.25 LSB/us. A 100 Hz full-scale sine is captured within 1 LSB at any instant on the model.
+(ramp bench, chain). At tt the model puts the largest slew that keeps single-bit changes at
+0.54 LSB/us (21 nA/us), where the paper's relation A / (d n 2^n) with the chain's longest delay of
+3.95 us gives 0.25 LSB/us (model bench, tt). At ff_hot the lowest cells lag more, and on the chain
+single-bit changes fail at a slew below this figure. No bench runs a fast ramp at ff_hot, so no slew
+limit is given for that corner. A 100 Hz full-scale sine is captured within 1 LSB at any instant on
+the model.
 
 Noise
 -----

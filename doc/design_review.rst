@@ -313,3 +313,9 @@ stand in signoff/pending until then. No requirement or limit was eased.
      - minor
      - Record corrected. RZ and the MIM capacitors run from OMIN to VDD, as the netlist has them.
      - reading of this table and fold_cell_a
+   * - 38
+     - The datasheet gave the model's slew limit with no corner; at ff_hot single-bit changes fail
+       below it.
+     - minor
+     - The datasheet gives the figure at tt and says that the fast corner fails below it.
+     - datasheet, Dynamic input
